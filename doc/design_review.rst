@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
+finding below is a failing case that was worked through by hand, with the fix that went into the first cut
+and the bench or run that covers it. Severity is serious where a row of the specification fails, moderate
+where a budget does. The second table holds the cases of a later reading of the plan and the
+specification. A case marked open is listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - In power-down at ff_hot every bitline sits at VDD, and a write-driver pull-up PMOS gated from VDDP
+       logic conducts from the bitline into VDDP once VDDP sags. The periphery is then powered around the
+       header, 25 to 45 uA against 30 uA.
+     - serious
+     - The bitline-side pull-up PMOS of the write driver is gated by NAND(WDEN, ISO_B) on VDD, so it is off
+       in power-down. No VDDP PMOS channel reaches a bitline or an input pin, and inputs enter on gates.
+     - sleep bench at every corner from VDDP at 0 V with CLK running (sleep_current_ua, vddp_max_v)
+   * - R2
+     - While VGND is high, each write-0 cell conducts from VGND through its pull-down and access device into
+       its bitline. A minimum MA and a 2.5 ns pulse cost 120 to 180 uW and lift the write-0 bitline.
+     - serious
+     - MA is 0.42/0.8, about 48 uA of contention per cell at tt. The VGND pulse is about 0.8 ns at tt. The
+       write-driver pull-down holds a write-0 bitline low through a 2 um stack.
+     - power bench at tt (power_uw), access bench (pattern_errors), march at every corner (bl0_peak_mv)
+   * - R3
+     - Minimum cell devices have a sigma of Vt near 55 mV, and mean minus 4 sigma of both margins falls
+       below its limit.
+     - serious
+     - Every cell NMOS has at least 0.13 um2 of gate. The means sit far above the limits.
+     - bitcell bench, 100 samples at tt, 1.62 V, -40 C (goals read_snm_4sigma_mv, write1_margin_4sigma_mv)
+   * - R4
+     - Reading an all-zero row draws about 1 mA along 64 um of VGND, which no netlist carried, and lifts
+       the far cell's VGND onto its '0' node.
+     - serious
+     - WL and VGND are RC ladders of 16 sections in ``row_decoder.spice``. VGND is estimated as met1
+       0.5 um wide, driven by a 40 um NMOS.
+     - access bench at every corner (vgnd_rise_mv), row decoder block bench
+   * - R5
+     - PCH_B and WDEN switch together, so the precharge fights the write driver at both ends of every
+       write.
+     - serious
+     - WDEN rises one chain stage after PCH_B and falls one stage before it, from the taps T1 and T6
+       against T7.
+     - march at every corner (wden_after_pch_ns, pch_after_wden_ns)
+   * - R6
+     - READY changes within the periphery's input delay of the edge that changes it, so a write on the
+       SLEEP edge is dropped and an access can launch while the clamps open.
+     - serious
+     - CLKP comes through a sky130_fd_sc_hd__dlclkp_2 on VDD enabled by READY, so READY acts from the
+       next edge.
+     - wake bench, last write on the SLEEP edge and CE and WE held with inverse data (retention_errors)
+   * - R7
+     - A short bench wakes from a nearly full VDDP, and with ISO released at m + 2 the first read data is
+       captured at m + 4, on the limit.
+     - serious
+     - The wake bench starts with VDDP at 0 V. The 400 um header refills VDDP within the cycle, ISO and
+       READY are released at m + 1, and the data is captured at m + 3.
+     - wake bench at every corner (wake_cycles)
+   * - R8
+     - With CLK running in power-down, clocked flops and the periphery clock buffer spend the sleep
+       budget.
+     - serious
+     - A second clock gate stops the sequencer's state flops in power-down. Only the two flops of the reset
+       synchroniser and the two gates' clock pins see CLK, and CLKP is gated off.
+     - sleep bench with CLK at 50 MHz at every corner (sleep_current_ua)
+   * - R9
+     - RST_N falls during a write, the clamps close on live drivers, and WL can fall before VGND.
+     - serious
+     - RST_N is released through a two-flop synchroniser. ISO clears the timing block's busy latch and
+       gates the row drivers, and the VGND clamp acts before the WL clamp, whose gate sees ISO through a
+       slow VDD inverter.
+     - wake bench, RST_N pulsed in the middle of a write of row 7 (reset_errors over the other 15 rows)
+   * - R10
+     - The tt pulse widths scaled to ss_hot end the self-timed cycle past its budget.
+     - moderate
+     - The chain is set from the ss_hot budget, with a 1.9 ns wordline pulse at tt.
+     - march at ss_hot (cycle_end_ns)
+   * - R11
+     - The plan's CI time was 35 minutes before faults, and a circuit fault aimed at the checkerboard
+       would rerun the march at five corners.
+     - moderate
+     - Planted circuit faults aim at short benches. CI prints the time of each bench run.
+     - the CI log
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The inputs are captured on CLKP, which arrives after the sequencer's clock gate and the periphery
+       clock buffer. Data launched by a user flop on CLK can change before the capture, so a write goes to
+       the next cycle's row.
+     - serious
+     - Every input passes an input gate and three long-channel inverters ahead of the master latch, more
+       than the CLKP insertion delay. The benches launch every input from a kit flop on CLK.
+     - hold bench at every corner (hold_margin_ns, capture_errors), and every whole-macro bench
+   * - S2
+     - A static write-1 sweep with VGND held high lets Q rise almost to VDD, and passes cells that the short
+       VGND pulse cannot flip.
+     - serious
+     - The write-1 margin is found by transient bisection with the macro's WL and VGND pulses, and the
+       stored state is read after WL falls.
+     - bitcell bench (write1_margin_mv)
+   * - S3
+     - Lost data after a sleep and failed worst-case writes were printed but gated nothing.
+     - serious
+     - The project's configuration adds rows with a maximum of 0 at every corner for
+       wake.retention_errors, wake.reset_errors and access.pattern_errors. The far cell is written to '0'
+       before its write of '1'.
+     - rows retention, reset_isolation and worst_pattern

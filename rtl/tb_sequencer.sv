@@ -1,0 +1,348 @@
+`timescale 1ns / 1ps
+
+// clock gates, behaviour of the kit cells
+// The latch is open while CLK is low, so GATE acts from the next rising edge.
+module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
+    reg enable;
+    always @(CLK or GATE)
+        if (!CLK) enable = GATE;
+    assign GCLK = CLK & enable;
+endmodule
+
+module sky130_fd_sc_hd__dlclkp_2 (input CLK, input GATE, output GCLK);
+    reg enable;
+    always @(CLK or GATE)
+        if (!CLK) enable = GATE;
+    assign GCLK = CLK & enable;
+endmodule
+
+// macro, seen from the sequencer
+// An edge of CLKP that finds ISO or PWR_B high, or a periphery powered for
+// less than one cycle, launches an access with unknown result.
+module liven_bank_model #(parameter real PERIOD = 20.0) (
+    input              CLKP,
+    input              ISO,
+    input              PWR_B,
+    input              CE,
+    input              WE,
+    input       [3:0]  A,
+    input       [15:0] D,
+    output reg  [15:0] Q
+);
+    reg [15:0] array [0:15];
+    realtime powered_since = 0.0;
+    integer clamped_edges = 0;
+    integer index;
+
+    initial begin
+        Q = 16'h0000;
+        for (index = 0; index < 16; index = index + 1)
+            array[index] = 16'h0000;
+    end
+
+    always @(negedge PWR_B) powered_since = $realtime;
+
+    always @(posedge ISO) Q <= 16'h0000;
+
+    always @(posedge CLKP)
+        if (ISO !== 1'b0 || PWR_B !== 1'b0 || $realtime - powered_since < PERIOD) begin
+            clamped_edges = clamped_edges + 1;
+            Q <= 16'hxxxx;
+        end else if (CE) begin
+            if (WE) array[A] <= D;
+            else    Q <= array[A];
+        end
+endmodule
+
+module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED = 20260325);
+    localparam real PERIOD = 20.0;
+
+    reg CLK = 1'b0;
+    reg RST_N = 1'b1;
+    reg SLEEP = 1'b0;
+    reg CE = 1'b0;
+    reg WE = 1'b0;
+    reg [3:0] A = 4'd0;
+    reg [15:0] D = 16'h0000;
+    wire CLKP, READY, ISO, PWR_B;
+    wire [15:0] Q;
+
+    sequencer dut (
+        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP),
+        .CLKP(CLKP), .READY(READY), .ISO(ISO), .PWR_B(PWR_B)
+    );
+
+    liven_bank_model #(.PERIOD(PERIOD)) bank (
+        .CLKP(CLKP), .ISO(ISO), .PWR_B(PWR_B),
+        .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q)
+    );
+
+    integer seed = SEED;
+    integer failures = 0;
+    integer unknown_outputs = 0;
+    reg [3:0] unknown_seen = 4'b0000;
+    reg reset_seen = 1'b0;
+
+    // expected sequence, from the power-down table
+    localparam [2:0] OFF = 3'd0, WAKE = 3'd1, ON = 3'd2, ENTRY1 = 3'd3, ENTRY2 = 3'd4;
+    reg [2:0] phase = OFF;
+    integer sync_edges = 0;
+    reg expect_ready, expect_iso, expect_pwr_b;
+    reg expect_pass;
+
+    integer edge_count = 0;
+    integer wake_edge = -10;
+    integer wake_count;
+    reg     just_woke = 1'b0;
+    integer wake_read_edge = -1;
+    reg     read_is_wake = 1'b0;
+    integer clkp_rises = 0;
+    integer state_clk_rises = 0;
+    reg     expect_stopped = 1'b0;
+
+    reg [15:0] scoreboard [0:15];
+    reg        read_pending = 1'b0;
+    reg [15:0] read_expected;
+    integer    read_edge;
+    reg        reset_during_read = 1'b0;
+
+    integer cycle, index, reset_cycles;
+    integer wake_reads = 0, entries = 0, resets = 0, reads = 0;
+    integer aborts_draining = 0, aborts_clamped = 0, aborts_waking = 0;
+    reg reset_low_phase;
+
+    always @(posedge CLKP) clkp_rises = clkp_rises + 1;
+    always @(posedge dut.state_clk) state_clk_rises = state_clk_rises + 1;
+
+    always #(PERIOD / 2) CLK = ~CLK;
+
+    task automatic fail(input [8*48-1:0] what);
+        begin
+            failures = failures + 1;
+            if (failures <= 20)
+                $display("FAIL t=%0t edge %0d: %0s", $time, edge_count, what);
+        end
+    endtask
+
+    task automatic check_known;
+        begin
+            if (reset_seen) begin
+                if ($isunknown(CLKP))  unknown_seen[0] = 1'b1;
+                if ($isunknown(READY)) unknown_seen[1] = 1'b1;
+                if ($isunknown(ISO))   unknown_seen[2] = 1'b1;
+                if ($isunknown(PWR_B)) unknown_seen[3] = 1'b1;
+            end
+        end
+    endtask
+
+    task automatic check_outputs;
+        begin
+            check_known;
+            if (READY !== expect_ready) fail("READY");
+            if (ISO !== expect_iso)     fail("ISO");
+            if (PWR_B !== expect_pwr_b) fail("PWR_B");
+            if (ISO === 1'b0 && PWR_B === 1'b1) fail("ISO low while PWR_B high");
+            if (READY === 1'b1 && ISO === 1'b1) fail("READY high while ISO high");
+        end
+    endtask
+
+    task automatic set_outputs(input ready, input iso, input pwr_b);
+        begin
+            expect_ready = ready;
+            expect_iso = iso;
+            expect_pwr_b = pwr_b;
+        end
+    endtask
+
+    task automatic enter_reset;
+        begin
+            phase = OFF;
+            sync_edges = 0;
+            set_outputs(1'b0, 1'b1, 1'b1);
+        end
+    endtask
+
+    // one rising edge of CLK, SLEEP as sampled there
+    task automatic step(input sleep);
+        begin
+            if (!RST_N) begin
+                sync_edges = 0;
+            end else if (sync_edges < 2) begin
+                sync_edges = sync_edges + 1;
+            end else begin
+                case (phase)
+                    OFF:
+                        if (!sleep) begin
+                            phase = WAKE;
+                            wake_edge = edge_count;
+                            set_outputs(1'b0, 1'b1, 1'b0);
+                        end
+                    WAKE:
+                        if (sleep) begin
+                            phase = OFF;
+                            aborts_waking = aborts_waking + 1;
+                            set_outputs(1'b0, 1'b1, 1'b1);
+                        end else begin
+                            phase = ON;
+                            just_woke = 1'b1;
+                            set_outputs(1'b1, 1'b0, 1'b0);
+                        end
+                    ON:
+                        if (sleep) begin
+                            phase = ENTRY1;
+                            set_outputs(1'b0, 1'b0, 1'b0);
+                        end
+                    ENTRY1:
+                        if (sleep) begin
+                            phase = ENTRY2;
+                            set_outputs(1'b0, 1'b1, 1'b0);
+                        end else begin
+                            phase = ON;
+                            aborts_draining = aborts_draining + 1;
+                            set_outputs(1'b1, 1'b0, 1'b0);
+                        end
+                    ENTRY2:
+                        if (sleep) begin
+                            phase = OFF;
+                            entries = entries + 1;
+                            set_outputs(1'b0, 1'b1, 1'b1);
+                        end else begin
+                            phase = ON;
+                            aborts_clamped = aborts_clamped + 1;
+                            set_outputs(1'b1, 1'b0, 1'b0);
+                        end
+                    default: fail("reference phase");
+                endcase
+            end
+        end
+    endtask
+
+    task automatic assert_reset;
+        begin
+            RST_N = 1'b0;
+            reset_seen = 1'b1;
+            resets = resets + 1;
+            if (read_pending) reset_during_read = 1'b1;
+            just_woke = 1'b0;
+            wake_read_edge = -1;
+            read_is_wake = 1'b0;
+            enter_reset;
+            #1;
+            check_outputs;
+            if (!CLK && CLKP !== 1'b0) fail("CLKP high after reset");
+        end
+    endtask
+
+    // stimulus for the next edge, driven while CLK is low
+    task automatic drive_inputs;
+        begin
+            if (($random(seed) & 7) == 0) SLEEP = ~SLEEP;
+            CE = $random(seed);
+            WE = $random(seed);
+            A = $random(seed);
+            D = $random(seed);
+
+            // a read of the retained data on the first edge allowed after a wake
+            if (just_woke) begin
+                CE = 1'b1;
+                WE = 1'b0;
+                wake_read_edge = edge_count;
+                just_woke = 1'b0;
+            end
+        end
+    endtask
+
+    initial begin
+        for (index = 0; index < 16; index = index + 1)
+            scoreboard[index] = 16'h0000;
+        set_outputs(1'b0, 1'b1, 1'b1);
+
+        // reset test, then release from the loop
+        #3;
+        assert_reset;
+        reset_cycles = 2;
+
+        @(negedge CLK);
+        #1;
+        for (cycle = 0; cycle < CYCLES; cycle = cycle + 1) begin
+            // just before the edge: read data from the last edge
+            #(PERIOD / 2 - 2);
+            if (read_pending && read_edge == edge_count && !reset_during_read) begin
+                if (Q !== read_expected) fail("read data");
+                reads = reads + 1;
+                if (read_is_wake) begin
+                    wake_count = edge_count - wake_edge;
+                    wake_reads = wake_reads + 1;
+                    if (wake_count != 3) fail("wake count");
+                end
+            end
+            if (read_pending && read_edge == edge_count) begin
+                read_pending = 1'b0;
+                reset_during_read = 1'b0;
+                read_is_wake = 1'b0;
+            end
+
+            // the edge
+            @(posedge CLK);
+            expect_pass = expect_ready;
+            if (expect_pass && CE) begin
+                if (WE) begin
+                    scoreboard[A] = D;
+                end else begin
+                    read_pending = 1'b1;
+                    read_expected = scoreboard[A];
+                    read_edge = edge_count + 1;
+                end
+            end
+            if (edge_count == wake_read_edge) begin
+                if (expect_pass && CE && !WE) read_is_wake = 1'b1;
+                else fail("no access two edges after wake");
+            end
+            expect_stopped = phase == OFF && SLEEP && RST_N && sync_edges >= 2;
+            step(SLEEP);
+            edge_count = edge_count + 1;
+
+            #2;
+            check_outputs;
+            if (CLKP !== expect_pass) fail("CLKP level");
+            if (clkp_rises != (expect_pass ? 1 : 0)) fail("CLKP edge count");
+            clkp_rises = 0;
+            if (expect_stopped && state_clk_rises != 0) fail("state clock running in power-down");
+            state_clk_rises = 0;
+
+            // reset pulses, asserted in either phase of CLK
+            // A CLKP pulse under way when reset is asserted runs to its end.
+            #3;
+            reset_low_phase = 1'b0;
+            if (!RST_N) begin
+                reset_cycles = reset_cycles - 1;
+                if (reset_cycles <= 0) RST_N = 1'b1;
+            end else if (($random(seed) % 400) == 0) begin
+                reset_cycles = 1 + ($random(seed) & 3);
+                if ($random(seed) & 1) reset_low_phase = 1'b1;
+                else assert_reset;
+            end
+
+            @(negedge CLK);
+            #1;
+            check_known;
+            if (CLKP !== 1'b0) fail("CLKP high while CLK low");
+            if (reset_low_phase) assert_reset;
+            drive_inputs;
+        end
+
+        if (bank.clamped_edges != 0) fail("CLKP edge into a clamped periphery");
+
+        // every case must have been reached
+        $display("sequencer_sim entries = %0d, wakes read = %0d, reads = %0d, resets = %0d", entries, wake_reads, reads, resets);
+        $display("sequencer_sim aborts: draining %0d, clamped %0d, waking %0d", aborts_draining, aborts_clamped, aborts_waking);
+        if (entries == 0 || wake_reads == 0 || reads == 0 || resets < 2) fail("sequence not covered");
+        if (aborts_draining == 0 || aborts_clamped == 0 || aborts_waking == 0) fail("abort not covered");
+        unknown_outputs = unknown_seen[0] + unknown_seen[1] + unknown_seen[2] + unknown_seen[3];
+        $display("sequencer_sim edges = %0d", edge_count);
+        $display("sequencer_sim failures = %0d", failures);
+        $display("sequencer_sim unknown_outputs = %0d", unknown_outputs);
+        $display("sequencer_sim end");
+        $finish;
+    end
+endmodule

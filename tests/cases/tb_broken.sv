@@ -1,0 +1,5 @@
+module tb_sequencer;
+    initial begin
+        $display("sequencer_sim end")
+    end
+endmodule

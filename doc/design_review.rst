@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each
-finding below is a failing case that was worked through by hand, with the fix that went into the first cut
-and the bench or run that covers it. Severity is serious where a row of the specification fails, moderate
+The faults below were found in the plan before design work, each as a failing case worked through by
+hand against the requirements. Each row gives the fix that went into the first cut and the bench or run
+that covers it. Severity is serious where a row of the specification fails, moderate
 where a budget does. The second table holds the cases of a later reading of the plan and the
-specification. A case marked open is listed in ``signoff/pending``.
+specification, each checked by the shortest simulation that shows it. A case marked open is listed in ``signoff/pending``.
 
 First review
 ------------

@@ -38,7 +38,30 @@ Figures at tt (1.8 V, 27 C) unless stated, from `signoff sim signoff/liven_bank.
 the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted
 layout, and the rows that the specification holds on the extracted column stay open.
 
-RESULTS_TABLE
+| figure | tt | worst corner | limit | bench |
+|---|---|---|---|---|
+| bit errors, checkerboard and inverse at 50 MHz (march.bit_errors) | 0 | 120 at fs_cold | 0 | march |
+| bit errors at 1.5 V (stretch) | 64 | | 0 | march |
+| read access, clock edge to Q (access.t_access_ns) | 3.71 ns | 5.99 ns at ss_hot | 8 ns | access |
+| errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | access |
+| far-cell VGND rise, all-zero row read | 21.7 mV | 27.8 mV at ff_hot | 50 mV | access |
+| read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 429.8, 8.8, 394.5 mV | | 80 mV | bitcell |
+| write-1 margin, same samples: mean, sigma, mean - 4 sigma | 833.5, 10.6, 791.2 mV | | 100 mV | bitcell |
+| wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | wake |
+| retention errors after wakes from collapsed VDDP | 0 | 8 at fs_cold | 0 | wake |
+| errors in the other 15 rows after a reset in a write | 0 | 4 at fs_cold | 0 | wake |
+| sleep current, CLK running at 50 MHz | 1.59 uA | 5.36 uA at ff_hot | 30 uA (10 uA stretch) | sleep |
+| highest VDDP in power-down | 3.7 mV | 10.4 mV at ff_hot | | sleep |
+| power, alternating write and read of the checkerboard at 50 MHz | 311.6 uW | | 300 uW | power |
+| write-0 bitline while VGND is high | 20.5 mV | 27.9 mV at ff_hot | 100 mV | march |
+| self-timed cycle end, edge to bitline back at 90% | 5.00 ns | 7.73 ns at ss_hot | 12 ns | march |
+| narrowest order separation (precharge after WDEN) | 0.087 ns | 0.061 ns at ff_hot | above 0 | march |
+| input delay less CLKP insertion delay | 1.09 ns | 0.87 ns at ff_hot | above 0 | hold |
+| sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | sequencer_sim |
+
+The march, access, wake, sleep and power figures are from one `signoff run signoff/liven_bank.toml -j 6`
+of this version, on the schematic. The hold figures are from `signoff sim signoff/liven_bank.toml hold`
+at the five corners, and the sequencer figures from `signoff sim ... sequencer_sim`, both on this version.
 
 Every other row of the specification, and every part not built yet, is listed in `signoff/pending`.
 

@@ -61,7 +61,8 @@ layout, and the rows that the specification holds on the extracted column stay o
 
 The march, access, wake, sleep and power figures are from one `signoff run signoff/liven_bank.toml -j 6`
 of this version, on the schematic. The hold figures are from `signoff sim signoff/liven_bank.toml hold`
-at the five corners, and the sequencer figures from `signoff sim ... sequencer_sim`, both on this version.
+at the five corners with the input latch and clock path of this version, and the sequencer figures from
+`signoff sim signoff/liven_bank.toml sequencer_sim` on this RTL.
 
 Every other row of the specification, and every part not built yet, is listed in `signoff/pending`.
 

@@ -76,6 +76,16 @@ A write-0 bitline reached 0.1 V only as WL rose
    The march measured 0 ns between the two edges at tt. The write-driver pull-down stack was widened from
    2 to 3 um and the stage before the WL tap was lengthened from 2 to 3 um.
 
+Power
+-----
+
+Active power was 321.6 uW at tt against 300 uW
+   The VGND driver had been sized for 150 uA of contention a cell, three times what the bitcell draws, so
+   its 100 um pull-up and 10/4 pre-driver charged about 110 fF more than needed on every write. The pull-up
+   is now 40 um with a 6/3 pre-driver, which keeps the write VGND within 97 mV of VDDP at ss_hot in the row
+   decoder bench against 60 uA a cell, and the power bench reads 311.6 uW. The row stays open in
+   ``signoff/pending`` as the first of its attempts.
+
 Write driver
 ------------
 

@@ -41,7 +41,7 @@ layout, and the rows that the specification holds on the extracted column stay o
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
 | bit errors, checkerboard and inverse at 50 MHz (march.bit_errors) | 0 | 120 at fs_cold | 0 | march |
-| bit errors at 1.5 V (stretch) | 64 | | 0 | march |
+| bit errors at 1.5 V (stretch) | 48 | | 0 | march |
 | read access, clock edge to Q (access.t_access_ns) | 3.71 ns | 5.99 ns at ss_hot | 8 ns | access |
 | errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | access |
 | far-cell VGND rise, all-zero row read | 21.7 mV | 27.8 mV at ff_hot | 50 mV | access |

@@ -34,9 +34,9 @@ Every block is at transistor level on the kit's 1.8 V devices: leaf cells are xs
 
 ## Results
 
-Figures at tt (1.8 V, 27 C) unless stated, from `signoff sim signoff/liven_bank.toml BENCH --corner tt` on
-the schematic with estimated wire loads. No block is drawn yet, so no figure comes from an extracted
-layout, and the rows that the specification holds on the extracted column stay open.
+Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the schematic with estimated wire
+loads. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the
+specification holds on the extracted column stay open.
 
 | figure | tt | worst corner | limit | bench |
 |---|---|---|---|---|
@@ -59,10 +59,9 @@ layout, and the rows that the specification holds on the extracted column stay o
 | input delay less CLKP insertion delay | 1.09 ns | 0.87 ns at ff_hot | above 0 | hold |
 | sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | sequencer_sim |
 
-The march, access, wake, sleep and power figures are from one `signoff run signoff/liven_bank.toml -j 6`
-of this version, on the schematic. The hold figures are from `signoff sim signoff/liven_bank.toml hold`
-at the five corners with the input latch and clock path of this version, and the sequencer figures from
-`signoff sim signoff/liven_bank.toml sequencer_sim` on this RTL.
+Every figure in the table is from the `signoff run signoff/liven_bank.toml -j 6` that `.ci/run` made on a
+clean clone of this version, and is read from that run's `spec/values.csv` and run logs. The sequencer
+figures come from an Icarus simulation of the RTL, the others from ngspice on the schematic.
 
 Every other row of the specification, and every part not built yet, is listed in `signoff/pending`.
 

@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all setup cells rtl netlists schematics benches tt test unit signoff clean
-all: cells rtl netlists benches
+all: cells rtl netlists benches layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -22,11 +22,17 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 
 # sequencer on sky130_fd_sc_hd
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 rtl: build/rtl/sequencer.spice
 
-build/rtl/sequencer.v: rtl/sequencer.sv rtl/synth.ys
+build/rtl/synth.ys: rtl/synth.ys
 	@mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -s rtl/synth.ys
+	@test -f $(LIBERTY) || { echo "liberty not found: $(LIBERTY)" >&2; exit 1; }
+	sed 's|\bLIBERTY$$|$(LIBERTY)|' $< > $@
+
+build/rtl/sequencer.v: rtl/sequencer.sv build/rtl/synth.ys
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -s build/rtl/synth.ys
 
 build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/gate_to_spice.py
 	$(PYTHON) scripts/gate_to_spice.py $< -o $@
@@ -38,7 +44,7 @@ schematics: scripts/mksch.py
 
 BENCH_DECKS := benches/march.sp benches/access.sp benches/power.sp benches/wake.sp benches/sleep.sp
 benches: $(BENCH_DECKS)
-$(BENCH_DECKS) &: scripts/gen_benches.py
+$(BENCH_DECKS) &: scripts/gen_benches.py build/rtl/sequencer.spice
 	$(PYTHON) scripts/gen_benches.py benches
 
 netlists: spice/row_decoder.spice spice/liven_bank.spice
@@ -58,10 +64,39 @@ unit:
 
 # a whole-macro run holds about 3 GB, so the runs are limited to fit 24 GB
 SIGNOFF_JOBS ?= 6
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 test: setup all unit signoff
 
 clean:
 	rm -rf build
+
+# column layout, drawn by a Magic script in batch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+COLUMN_LEAVES := $(addprefix build/cells/,bitcell.spice precharge.spice sense.spice out_iso.spice write_driver.spice)
+
+.PHONY: layout
+layout: build/layout/column.mag build/layout/column.spice
+
+build/layout/column.mag: $(wildcard layout/*.tcl)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null
+	@test -s $@ && test -s build/layout/column.gds
+
+# LVS netlist: the leaves and the column without its estimated bitline load
+build/layout/column.spice: spice/column.spice $(COLUMN_LEAVES)
+	@mkdir -p $(dir $@)
+	{ echo '* column for LVS'; cat $(COLUMN_LEAVES); sed '/^CBL /d' $<; } > $@
+
+doc/column_layout.png: build/layout/column.mag scripts/column_png.py
+	klayout -zz -r scripts/column_png.py -rd gds=build/layout/column.gds -rd png=$@
+
+# corner crossings, run once outside CI and recorded in doc/crossings.rst
+# one job by default, because each of the five sleep runs holds about 3.3 GB and they must not overlap
+CROSSINGS_JOBS ?= 1
+CROSSINGS_OUT ?= build/crossings
+
+.PHONY: crossings
+crossings: all layout
+	signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)

@@ -1,7 +1,11 @@
 liven-bank bitcell margins, write timing, read current and leakage
 
 .param tvg=0.8n
-.param t0=0.5n
+.param t0=1n
+* write-0 window of the macro at tt: BL ahead of WL, VGND width, WL after VGND
+.param tbl=0.5n
+.param tvg0=1.2n
+.param twlvg=1.3n
 .param tedge=150p
 .param twl=2.5n
 .param rdrive=200
@@ -10,6 +14,7 @@ liven-bank bitcell margins, write timing, read current and leakage
 .csparam tvg_c={tvg}
 .csparam t0_c={t0}
 .csparam twl_c={twl}
+.csparam tz_c={t0+tvg0+twlvg}
 .csparam tedge_c={tedge}
 
 * read butterfly, one half-cell forced on each instance
@@ -37,15 +42,17 @@ cwbl wbl 0 10f
 xw wbl wwl wvg wsup 0 bitcell
 .ic v(xw.q)=0 v(xw.qb)={vdd}
 
-* write 0 from a clean 1
+* write 0 over a 1 with the macro's edge order
+* BL falls before WL and VGND rise and returns only after WL has fallen, so its edge couples into the
+* floating X node and the state is judged with MCUT on again
 vzsup zsup 0 {vdd}
-vzwl zwls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {twl-tedge} 20n)
+vzwl zwls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg0+twlvg-tedge} 20n)
 rzwl zwls zwl {rdrive}
 czwl zwl 0 1f
-vzvg zvgs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg-tedge} 20n)
+vzvg zvgs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg0-tedge} 20n)
 rzvg zvgs zvg {rdrive}
 czvg zvg 0 1f
-vzbl zbls 0 0
+vzbl zbls 0 pwl(0 {vdd} {t0-tbl} {vdd} {t0-tbl+tedge} 0 {t0+tvg0+twlvg+tbl} 0 {t0+tvg0+twlvg+tbl+tedge} {vdd})
 rzbl zbls zbl {rbit}
 czbl zbl 0 10f
 xz zbl zwl zvg zsup 0 bitcell
@@ -86,7 +93,7 @@ xh1 hbl hwl hret hsup hret bitcell
 .ic v(xh0.q)=0 v(xh0.qb)={vdd} v(xh1.q)={vdd} v(xh1.qb)=0
 
 .save v(xsq.q) v(xsq.qb) v(xsqb.qb) v(xsqb.q) v(xw.q) v(xw.qb) v(xz.q) v(xz.qb)
-.save v(awl) v(fbl) i(vcvg) i(vabl) i(vhret)
+.save v(zwl) v(zbl) v(awl) v(fbl) i(vcvg) i(vabl) i(vhret)
 
 .control
 set num_threads=1
@@ -95,7 +102,7 @@ set wr_vecnames
 option numdgt=7
 let vdd = vdd_c
 let half = vdd / 2
-let tend = t0_c + twl_c + 1n
+let tend = tz_c + 2n
 
 * butterfly
 dc vsweep 0 $&vdd 2m
@@ -107,6 +114,14 @@ tran 20p $&tend
 let last = length(time) - 1
 let write0_ok = v(xz.q)[last] lt half and v(xz.qb)[last] gt half
 echo "write0_ok = $&write0_ok"
+let qb_high = 0.9 * vdd
+let twl_from = t0_c + 0.1n
+meas tran zqb_rise when v(xz.qb)=$&qb_high rise=1
+meas tran zwl_fall when v(zwl)=$&half fall=1 from=$&twl_from
+if write0_ok eq 1
+  let write0_qb_margin_ns = 1e9 * (zwl_fall - zqb_rise)
+  echo "write0_qb_margin_ns = $&write0_qb_margin_ns"
+end
 
 let tsteady = tend - 1n
 meas tran icont avg i(vcvg) from=$&tsteady to=$&tend
@@ -194,5 +209,6 @@ if tvg_pass lt 2.4n and tvg_fail gt tedge_c
 else
   echo "write 1 pulse search ended at $&tvg_fail s and $&tvg_pass s"
 end
+rusage time
 .endc
 .end

@@ -7,17 +7,17 @@ row decoder block bench
 * about the 100th node of an instance line, so the always-on rail is VDD_RAIL
 VVDD VDD_RAIL 0 {vdd}
 VVSS VSS 0 0
-VVDDP VDDP_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 16n {vdd} 17n 0)
+VVDDP VDDP_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 17n {vdd} 18n 0)
 RVDDP VDDP_SOURCE VDDP 2
 
 * address from the input latches: row 10, row 5, row 10
 VA0 A0_SOURCE 0 PWL(0 0 8.5n 0 8.6n {vdd} 13n {vdd} 13.1n 0)
-VA0B A0B_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 16n {vdd} 17n 0)
-VA1 A1_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 16n {vdd} 17n 0)
+VA0B A0B_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 17n {vdd} 18n 0)
+VA1 A1_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 17n {vdd} 18n 0)
 VA1B A1B_SOURCE 0 PWL(0 0 8.5n 0 8.6n {vdd} 13n {vdd} 13.1n 0)
 VA2 A2_SOURCE 0 PWL(0 0 8.5n 0 8.6n {vdd} 13n {vdd} 13.1n 0)
-VA2B A2B_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 16n {vdd} 17n 0)
-VA3 A3_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 16n {vdd} 17n 0)
+VA2B A2B_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 17n {vdd} 18n 0)
+VA3 A3_SOURCE 0 PWL(0 0 2n 0 3n {vdd} 8.5n {vdd} 8.6n 0 13n 0 13.1n {vdd} 17n {vdd} 18n 0)
 VA3B A3B_SOURCE 0 PWL(0 0 8.5n 0 8.6n {vdd} 13n {vdd} 13.1n 0)
 RA0 A0_SOURCE A0 3k
 RA0B A0B_SOURCE A0B 3k
@@ -29,16 +29,17 @@ RA3 A3_SOURCE A3 3k
 RA3B A3B_SOURCE A3B 3k
 
 * enables from the timing block, with their 13 fF of line
-VWLEN WLEN_SOURCE 0 PWL(0 0 5n 0 5.1n {vdd} 7.5n {vdd} 7.6n 0 9.5n 0 9.6n {vdd} 12n {vdd} 12.1n 0 14n 0 14.1n {vdd} 16n {vdd} 17n 0)
-VVGEN VGEN_SOURCE 0 PWL(0 0 9.5n 0 9.6n {vdd} 10.7n {vdd} 10.8n 0 14n 0 14.1n {vdd} 16n {vdd} 17n 0)
+* read of row 10, write of row 5, then a write of row 10 cut by ISO
+VWLEN WLEN_SOURCE 0 PWL(0 0 5n 0 5.1n {vdd} 7.5n {vdd} 7.6n 0 9.5n 0 9.6n {vdd} 12n {vdd} 12.1n 0 14n 0 14.1n {vdd} 17n {vdd} 18n 0)
+VVGEN VGEN_SOURCE 0 PWL(0 0 9.5n 0 9.6n {vdd} 10.7n {vdd} 10.8n 0 14n 0 14.1n {vdd} 17n {vdd} 18n 0)
 RWLEN WLEN_SOURCE WLEN 500
 RVGEN VGEN_SOURCE VGEN 500
 CWLEN WLEN VSS 13f
 CVGEN VGEN VSS 13f
 
-* isolation on VDD: power-down, wake, then power-down in the middle of a write
-VISO ISO_SOURCE 0 PWL(0 {vdd} 4n {vdd} 4.1n 0 14.5n 0 14.6n {vdd})
-VISOB ISO_B_SOURCE 0 PWL(0 0 4n 0 4.1n {vdd} 14.5n {vdd} 14.6n 0)
+* isolation on VDD: power-down, wake, then power-down in the middle of the second write
+VISO ISO_SOURCE 0 PWL(0 {vdd} 4n {vdd} 4.1n 0 14.7n 0 14.8n {vdd})
+VISOB ISO_B_SOURCE 0 PWL(0 0 4n 0 4.1n {vdd} 14.7n {vdd} 14.8n 0)
 RISO ISO_SOURCE ISO 1k
 RISOB ISO_B_SOURCE ISO_B 1k
 
@@ -77,184 +78,224 @@ XDUT VDDP VDD_RAIL VSS A0 A0B A1 A1B A2 A2B A3 A3B WLEN VGEN ISO ISO_B
 + VGND_15_0 VGND_15_1 VGND_15_2 VGND_15_3 VGND_15_4 VGND_15_5 VGND_15_6 VGND_15_7 VGND_15_8 VGND_15_9 VGND_15_10 VGND_15_11 VGND_15_12 VGND_15_13 VGND_15_14 VGND_15_15
 + row_decoder
 
-* access gates of the cells on rows 10 and 5
-XMA10_0 VSS WL_10_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_1 VSS WL_10_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_2 VSS WL_10_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_3 VSS WL_10_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_4 VSS WL_10_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_5 VSS WL_10_5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_6 VSS WL_10_6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_7 VSS WL_10_7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_8 VSS WL_10_8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_9 VSS WL_10_9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_10 VSS WL_10_10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_11 VSS WL_10_11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_12 VSS WL_10_12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_13 VSS WL_10_13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_14 VSS WL_10_14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA10_15 VSS WL_10_15 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_0 VSS WL_5_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_1 VSS WL_5_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_2 VSS WL_5_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_3 VSS WL_5_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_4 VSS WL_5_4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_5 VSS WL_5_5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_6 VSS WL_5_6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_7 VSS WL_5_7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_8 VSS WL_5_8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_9 VSS WL_5_9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_10 VSS WL_5_10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_11 VSS WL_5_11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_12 VSS WL_5_12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_13 VSS WL_5_13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_14 VSS WL_5_14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA5_15 VSS WL_5_15 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* read current of an all-zero row 10, 60 uA a cell
-IREAD0 0 VGND_10_0 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD1 0 VGND_10_1 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD2 0 VGND_10_2 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD3 0 VGND_10_3 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD4 0 VGND_10_4 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD5 0 VGND_10_5 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD6 0 VGND_10_6 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD7 0 VGND_10_7 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD8 0 VGND_10_8 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD9 0 VGND_10_9 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD10 0 VGND_10_10 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD11 0 VGND_10_11 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD12 0 VGND_10_12 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD13 0 VGND_10_13 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD14 0 VGND_10_14 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
-IREAD15 0 VGND_10_15 PWL(0 0 5.6n 0 5.7n 60u 7.3n 60u 7.4n 0)
+* bitlines at the precharge level, then zeros for the write of row 5 and ones for the write of row 10
+* 1 kohm is about the write driver's, which holds a write-0 bitline near 50 mV
+VBL BL_SOURCE 0 PWL(0 {vdd} 8.6n {vdd} 8.7n 0 12.6n 0 12.7n {vdd})
+RBL0 BL_SOURCE BL_0 1k
+RBL1 BL_SOURCE BL_1 1k
+RBL2 BL_SOURCE BL_2 1k
+RBL3 BL_SOURCE BL_3 1k
+RBL4 BL_SOURCE BL_4 1k
+RBL5 BL_SOURCE BL_5 1k
+RBL6 BL_SOURCE BL_6 1k
+RBL7 BL_SOURCE BL_7 1k
+RBL8 BL_SOURCE BL_8 1k
+RBL9 BL_SOURCE BL_9 1k
+RBL10 BL_SOURCE BL_10 1k
+RBL11 BL_SOURCE BL_11 1k
+RBL12 BL_SOURCE BL_12 1k
+RBL13 BL_SOURCE BL_13 1k
+RBL14 BL_SOURCE BL_14 1k
+RBL15 BL_SOURCE BL_15 1k
+* bitline wire of the drawn column
+CBL0 BL_0 VSS 18.5f
+CBL1 BL_1 VSS 18.5f
+CBL2 BL_2 VSS 18.5f
+CBL3 BL_3 VSS 18.5f
+CBL4 BL_4 VSS 18.5f
+CBL5 BL_5 VSS 18.5f
+CBL6 BL_6 VSS 18.5f
+CBL7 BL_7 VSS 18.5f
+CBL8 BL_8 VSS 18.5f
+CBL9 BL_9 VSS 18.5f
+CBL10 BL_10 VSS 18.5f
+CBL11 BL_11 VSS 18.5f
+CBL12 BL_12 VSS 18.5f
+CBL13 BL_13 VSS 18.5f
+CBL14 BL_14 VSS 18.5f
+CBL15 BL_15 VSS 18.5f
 
-* write-0 contention on row 5, 60 uA a cell at full VGND (the bitcell gives 54 uA at ff_hot)
-RFIGHT0 VGND_5_0 VSS {vdd/60u}
-RFIGHT1 VGND_5_1 VSS {vdd/60u}
-RFIGHT2 VGND_5_2 VSS {vdd/60u}
-RFIGHT3 VGND_5_3 VSS {vdd/60u}
-RFIGHT4 VGND_5_4 VSS {vdd/60u}
-RFIGHT5 VGND_5_5 VSS {vdd/60u}
-RFIGHT6 VGND_5_6 VSS {vdd/60u}
-RFIGHT7 VGND_5_7 VSS {vdd/60u}
-RFIGHT8 VGND_5_8 VSS {vdd/60u}
-RFIGHT9 VGND_5_9 VSS {vdd/60u}
-RFIGHT10 VGND_5_10 VSS {vdd/60u}
-RFIGHT11 VGND_5_11 VSS {vdd/60u}
-RFIGHT12 VGND_5_12 VSS {vdd/60u}
-RFIGHT13 VGND_5_13 VSS {vdd/60u}
-RFIGHT14 VGND_5_14 VSS {vdd/60u}
-RFIGHT15 VGND_5_15 VSS {vdd/60u}
+* row wires of the drawn column, 1.32 fF of WL and 1.7 fF of VGND a cell
+CWW10_0 WL_10_0 VSS 1.32f
+CWV10_0 VGND_10_0 VSS 1.7f
+CWW10_1 WL_10_1 VSS 1.32f
+CWV10_1 VGND_10_1 VSS 1.7f
+CWW10_2 WL_10_2 VSS 1.32f
+CWV10_2 VGND_10_2 VSS 1.7f
+CWW10_3 WL_10_3 VSS 1.32f
+CWV10_3 VGND_10_3 VSS 1.7f
+CWW10_4 WL_10_4 VSS 1.32f
+CWV10_4 VGND_10_4 VSS 1.7f
+CWW10_5 WL_10_5 VSS 1.32f
+CWV10_5 VGND_10_5 VSS 1.7f
+CWW10_6 WL_10_6 VSS 1.32f
+CWV10_6 VGND_10_6 VSS 1.7f
+CWW10_7 WL_10_7 VSS 1.32f
+CWV10_7 VGND_10_7 VSS 1.7f
+CWW10_8 WL_10_8 VSS 1.32f
+CWV10_8 VGND_10_8 VSS 1.7f
+CWW10_9 WL_10_9 VSS 1.32f
+CWV10_9 VGND_10_9 VSS 1.7f
+CWW10_10 WL_10_10 VSS 1.32f
+CWV10_10 VGND_10_10 VSS 1.7f
+CWW10_11 WL_10_11 VSS 1.32f
+CWV10_11 VGND_10_11 VSS 1.7f
+CWW10_12 WL_10_12 VSS 1.32f
+CWV10_12 VGND_10_12 VSS 1.7f
+CWW10_13 WL_10_13 VSS 1.32f
+CWV10_13 VGND_10_13 VSS 1.7f
+CWW10_14 WL_10_14 VSS 1.32f
+CWV10_14 VGND_10_14 VSS 1.7f
+CWW10_15 WL_10_15 VSS 1.32f
+CWV10_15 VGND_10_15 VSS 1.7f
+CWW5_0 WL_5_0 VSS 1.32f
+CWV5_0 VGND_5_0 VSS 1.7f
+CWW5_1 WL_5_1 VSS 1.32f
+CWV5_1 VGND_5_1 VSS 1.7f
+CWW5_2 WL_5_2 VSS 1.32f
+CWV5_2 VGND_5_2 VSS 1.7f
+CWW5_3 WL_5_3 VSS 1.32f
+CWV5_3 VGND_5_3 VSS 1.7f
+CWW5_4 WL_5_4 VSS 1.32f
+CWV5_4 VGND_5_4 VSS 1.7f
+CWW5_5 WL_5_5 VSS 1.32f
+CWV5_5 VGND_5_5 VSS 1.7f
+CWW5_6 WL_5_6 VSS 1.32f
+CWV5_6 VGND_5_6 VSS 1.7f
+CWW5_7 WL_5_7 VSS 1.32f
+CWV5_7 VGND_5_7 VSS 1.7f
+CWW5_8 WL_5_8 VSS 1.32f
+CWV5_8 VGND_5_8 VSS 1.7f
+CWW5_9 WL_5_9 VSS 1.32f
+CWV5_9 VGND_5_9 VSS 1.7f
+CWW5_10 WL_5_10 VSS 1.32f
+CWV5_10 VGND_5_10 VSS 1.7f
+CWW5_11 WL_5_11 VSS 1.32f
+CWV5_11 VGND_5_11 VSS 1.7f
+CWW5_12 WL_5_12 VSS 1.32f
+CWV5_12 VGND_5_12 VSS 1.7f
+CWW5_13 WL_5_13 VSS 1.32f
+CWV5_13 VGND_5_13 VSS 1.7f
+CWW5_14 WL_5_14 VSS 1.32f
+CWV5_14 VGND_5_14 VSS 1.7f
+CWW5_15 WL_5_15 VSS 1.32f
+CWV5_15 VGND_5_15 VSS 1.7f
+
+* rows 10 and 5 hold zeros, so every cell of row 10 draws read current and every cell of row 5 contends
+XC10_0 BL_0 WL_10_0 VGND_10_0 VDD_RAIL VSS bitcell
+XC10_1 BL_1 WL_10_1 VGND_10_1 VDD_RAIL VSS bitcell
+XC10_2 BL_2 WL_10_2 VGND_10_2 VDD_RAIL VSS bitcell
+XC10_3 BL_3 WL_10_3 VGND_10_3 VDD_RAIL VSS bitcell
+XC10_4 BL_4 WL_10_4 VGND_10_4 VDD_RAIL VSS bitcell
+XC10_5 BL_5 WL_10_5 VGND_10_5 VDD_RAIL VSS bitcell
+XC10_6 BL_6 WL_10_6 VGND_10_6 VDD_RAIL VSS bitcell
+XC10_7 BL_7 WL_10_7 VGND_10_7 VDD_RAIL VSS bitcell
+XC10_8 BL_8 WL_10_8 VGND_10_8 VDD_RAIL VSS bitcell
+XC10_9 BL_9 WL_10_9 VGND_10_9 VDD_RAIL VSS bitcell
+XC10_10 BL_10 WL_10_10 VGND_10_10 VDD_RAIL VSS bitcell
+XC10_11 BL_11 WL_10_11 VGND_10_11 VDD_RAIL VSS bitcell
+XC10_12 BL_12 WL_10_12 VGND_10_12 VDD_RAIL VSS bitcell
+XC10_13 BL_13 WL_10_13 VGND_10_13 VDD_RAIL VSS bitcell
+XC10_14 BL_14 WL_10_14 VGND_10_14 VDD_RAIL VSS bitcell
+XC10_15 BL_15 WL_10_15 VGND_10_15 VDD_RAIL VSS bitcell
+XC5_0 BL_0 WL_5_0 VGND_5_0 VDD_RAIL VSS bitcell
+XC5_1 BL_1 WL_5_1 VGND_5_1 VDD_RAIL VSS bitcell
+XC5_2 BL_2 WL_5_2 VGND_5_2 VDD_RAIL VSS bitcell
+XC5_3 BL_3 WL_5_3 VGND_5_3 VDD_RAIL VSS bitcell
+XC5_4 BL_4 WL_5_4 VGND_5_4 VDD_RAIL VSS bitcell
+XC5_5 BL_5 WL_5_5 VGND_5_5 VDD_RAIL VSS bitcell
+XC5_6 BL_6 WL_5_6 VGND_5_6 VDD_RAIL VSS bitcell
+XC5_7 BL_7 WL_5_7 VGND_5_7 VDD_RAIL VSS bitcell
+XC5_8 BL_8 WL_5_8 VGND_5_8 VDD_RAIL VSS bitcell
+XC5_9 BL_9 WL_5_9 VGND_5_9 VDD_RAIL VSS bitcell
+XC5_10 BL_10 WL_5_10 VGND_5_10 VDD_RAIL VSS bitcell
+XC5_11 BL_11 WL_5_11 VGND_5_11 VDD_RAIL VSS bitcell
+XC5_12 BL_12 WL_5_12 VGND_5_12 VDD_RAIL VSS bitcell
+XC5_13 BL_13 WL_5_13 VGND_5_13 VDD_RAIL VSS bitcell
+XC5_14 BL_14 WL_5_14 VGND_5_14 VDD_RAIL VSS bitcell
+XC5_15 BL_15 WL_5_15 VGND_5_15 VDD_RAIL VSS bitcell
+.ic v(xc10_0.q)=0 v(xc10_0.qb)={vdd} v(xc10_1.q)=0 v(xc10_1.qb)={vdd} v(xc10_2.q)=0 v(xc10_2.qb)={vdd}
++ v(xc10_3.q)=0 v(xc10_3.qb)={vdd} v(xc10_4.q)=0 v(xc10_4.qb)={vdd} v(xc10_5.q)=0 v(xc10_5.qb)={vdd}
++ v(xc10_6.q)=0 v(xc10_6.qb)={vdd} v(xc10_7.q)=0 v(xc10_7.qb)={vdd} v(xc10_8.q)=0 v(xc10_8.qb)={vdd}
++ v(xc10_9.q)=0 v(xc10_9.qb)={vdd} v(xc10_10.q)=0 v(xc10_10.qb)={vdd} v(xc10_11.q)=0 v(xc10_11.qb)={vdd}
++ v(xc10_12.q)=0 v(xc10_12.qb)={vdd} v(xc10_13.q)=0 v(xc10_13.qb)={vdd} v(xc10_14.q)=0 v(xc10_14.qb)={vdd}
++ v(xc10_15.q)=0 v(xc10_15.qb)={vdd}
+.ic v(xc5_0.q)=0 v(xc5_0.qb)={vdd} v(xc5_1.q)=0 v(xc5_1.qb)={vdd} v(xc5_2.q)=0 v(xc5_2.qb)={vdd} v(xc5_3.q)=0
++ v(xc5_3.qb)={vdd} v(xc5_4.q)=0 v(xc5_4.qb)={vdd} v(xc5_5.q)=0 v(xc5_5.qb)={vdd} v(xc5_6.q)=0
++ v(xc5_6.qb)={vdd} v(xc5_7.q)=0 v(xc5_7.qb)={vdd} v(xc5_8.q)=0 v(xc5_8.qb)={vdd} v(xc5_9.q)=0
++ v(xc5_9.qb)={vdd} v(xc5_10.q)=0 v(xc5_10.qb)={vdd} v(xc5_11.q)=0 v(xc5_11.qb)={vdd} v(xc5_12.q)=0
++ v(xc5_12.qb)={vdd} v(xc5_13.q)=0 v(xc5_13.qb)={vdd} v(xc5_14.q)=0 v(xc5_14.qb)={vdd} v(xc5_15.q)=0
++ v(xc5_15.qb)={vdd}
 
 .control
 set num_threads=1
-save v(VDD_RAIL) v(WLEN) v(VGEN) i(VVDD)
+save v(VDDP) v(WLEN) v(VGEN) i(VVDDP)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(WL_{$row}_{$column}) v(VGND_{$row}_{$column})
-  end
+  save v(WL_{$row}_15) v(VGND_{$row}_15)
 end
-tran 5p 20n
+tran 5p 19n
+rusage time
 
-meas tran supply find v(VDD_RAIL) at=0.5n
-let half = supply/2
-let low = supply*0.1
-let high = supply*0.9
-let top = supply-0.1
-
-* sleep current from VDD, power-down from the start
-meas tran vdd_current avg i(VVDD) from=1n to=2n
-let pd_leak_na = -vdd_current*1e9
-print pd_leak_na
-
-* read of row 10
-let wl_delay = -1
-meas tran wl_delay trig v(WLEN) val=$&half rise=1 targ v(WL_10_15) val=$&half rise=1
-if wl_delay gt 0
-  let wl_delay_ns = wl_delay*1e9
-  print wl_delay_ns
-end
-let wl_rise = -1
-meas tran wl_rise trig v(WL_10_15) val=$&low rise=1 targ v(WL_10_15) val=$&high rise=1
-if wl_rise gt 0
-  let wl_rise_ns = wl_rise*1e9
-  print wl_rise_ns
-end
-let wl_fall = -1
-meas tran wl_fall trig v(WL_10_15) val=$&high fall=1 targ v(WL_10_15) val=$&low fall=1
-if wl_fall gt 0
-  let wl_fall_ns = wl_fall*1e9
-  print wl_fall_ns
-end
-let read_window = (time ge 5.8n) & (time le 7.3n)
-let vgnd_rise_mv = vecmax(v(VGND_10_15)*read_window)*1000
-print vgnd_rise_mv
-
-* write of row 5
-let write_window = (time ge 9.5n) & (time le 10.8n)
-let vgnd_drop_mv = (supply - vecmax(v(VGND_5_15)*write_window))*1000
-print vgnd_drop_mv
-if vgnd_drop_mv lt 100
-  let vgnd_up = -1
-  meas tran vgnd_up trig v(VGND_5_15) val=$&low rise=1 targ v(VGND_5_15) val=$&top rise=1
-  if vgnd_up gt 0
-    let vgnd_up_ns = vgnd_up*1e9
-    print vgnd_up_ns
-  end
-end
-let vgnd_delay = -1
-meas tran vgnd_delay trig v(VGEN) val=$&half rise=1 targ v(VGND_5_15) val=$&half rise=1
-if vgnd_delay gt 0
-  let vgnd_delay_ns = vgnd_delay*1e9
-  print vgnd_delay_ns
-end
-let vgnd_down = -1
-meas tran vgnd_down trig v(VGND_5_15) val=$&high fall=1 targ v(VGND_5_15) val=0.05 fall=1
-if vgnd_down gt 0
-  let vgnd_down_ns = vgnd_down*1e9
-  print vgnd_down_ns
-end
-
-* ISO in the middle of a write of row 10, VGND must fall first
-let iso_order = 1
-meas tran iso_order trig v(VGND_10_15) val=$&half td=14.4n fall=1 targ v(WL_10_15) val=$&half td=14.4n fall=1
-if iso_order lt 0.5
-  let iso_order_ns = iso_order*1e9
-  print iso_order_ns
-end
+meas tran vddp find v(VDDP) at=9n
+let half = vddp/2
+let low = vddp*0.1
+let high = vddp*0.9
 
 * decode, row 10 alone in the read and row 5 alone in the write
-let read_access = (time ge 5n) & (time le 8.4n)
-let write_access = (time ge 9.5n) & (time le 12.9n)
+let read_access = (time ge 4.5n) & (time le 8.5n)
+let write_access = (time ge 8.6n) & (time le 13n)
 let decode_errors = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let read_wl = vecmax(v(WL_{$row}_15)*read_access) gt half
-  let read_vgnd = vecmax(v(VGND_{$row}_15)*read_access) gt half
-  let write_wl = vecmax(v(WL_{$row}_15)*write_access) gt half
-  let write_vgnd = vecmax(v(VGND_{$row}_15)*write_access) gt half
-  let decode_errors = decode_errors + (read_wl ne ($row eq 10)) + read_vgnd
-  let decode_errors = decode_errors + (write_wl ne ($row eq 5)) + (write_vgnd ne ($row eq 5))
-end
-print decode_errors
-
-* clamps, every WL and VGND through power-down, wake and the final collapse
-let clamped = ((time ge 0.5n) & (time le 4.5n)) | ((time ge 18.5n) & (time le 20n))
-let pd_max = -1
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach column 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let wl_off = vecmax(v(WL_{$row}_{$column})*clamped)
-    let vgnd_off = vecmax(v(VGND_{$row}_{$column})*clamped)
-    if wl_off gt pd_max
-      let pd_max = wl_off
-    end
-    if vgnd_off gt pd_max
-      let pd_max = vgnd_off
-    end
+  let read_wl = vecmax(v(WL_{$row}_15)*read_access)
+  let read_vgnd = vecmax(v(VGND_{$row}_15)*read_access)
+  let write_wl = vecmax(v(WL_{$row}_15)*write_access)
+  let write_vgnd = vecmax(v(VGND_{$row}_15)*write_access)
+  if $row eq 10
+    let decode_errors = decode_errors + (read_wl lt high)
+  else
+    let decode_errors = decode_errors + (read_wl gt low)
+  end
+  let decode_errors = decode_errors + (read_vgnd gt low)
+  if $row eq 5
+    let decode_errors = decode_errors + (write_wl lt high) + (write_vgnd lt high)
+  else
+    let decode_errors = decode_errors + (write_wl gt low) + (write_vgnd gt low)
   end
 end
-let pd_max_mv = pd_max*1000
-print pd_max_mv
+echo "decode_errors = $&decode_errors"
+
+* far VGND of the all-zero row 10 in the read
+meas tran read_vgnd max v(VGND_10_15) from=5n to=8.5n
+let read_vgnd_rise_mv = read_vgnd*1000
+echo "read_vgnd_rise_mv = $&read_vgnd_rise_mv"
+
+* far VGND of row 5 against 16 write-0 cells
+meas tran write_vgnd max v(VGND_5_15) from=9.5n to=11.5n
+let write_vgnd_drop_mv = (vddp - write_vgnd)*1000
+echo "write_vgnd_drop_mv = $&write_vgnd_drop_mv"
+
+* edges at the far cell
+meas tran wl_delay trig v(WLEN) val=half rise=1 targ v(WL_10_15) val=high rise=1
+let wl_delay_ns = wl_delay*1e9
+echo "wl_delay_ns = $&wl_delay_ns"
+let vgnd_level = write_vgnd*0.9
+meas tran vgnd_up trig v(VGEN) val=half rise=1 targ v(VGND_5_15) val=vgnd_level rise=1
+let vgnd_up_ns = vgnd_up*1e9
+echo "vgnd_up_ns = $&vgnd_up_ns"
+meas tran vgnd_down trig v(VGEN) val=half fall=1 targ v(VGND_5_15) val=low fall=1
+let vgnd_down_ns = vgnd_down*1e9
+echo "vgnd_down_ns = $&vgnd_down_ns"
+
+* charge drawn from VDDP by the write of row 5
+meas tran write_charge integ i(VVDDP) from=9.4n to=12.9n
+let write_energy_pj = -write_charge*vddp*1e12
+echo "write_energy_pj = $&write_energy_pj"
+
+* ISO in the middle of the write of row 10, the far VGND must fall first
+meas tran iso_order trig v(VGND_10_15) val=half td=14.6n fall=1 targ v(WL_10_15) val=half td=14.6n fall=1
+let iso_order_ns = iso_order*1e9
+echo "iso_order_ns = $&iso_order_ns"
 .endc
 
 .end

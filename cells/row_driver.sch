@@ -37,6 +37,7 @@ C {lab_pin.sym} 220 470 0 1 {name=l13 lab=WL_SEL_B}
 C {lab_pin.sym} 180 500 0 0 {name=l14 lab=WLEN}
 C {lab_pin.sym} 220 530 0 1 {name=l15 lab=WL_N1}
 C {lab_pin.sym} 220 500 0 1 {name=l16 lab=VSS}
+T {small, because each enable line carries the gates of all 16 rows} 260 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNWLA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 1 {name=l17 lab=WL_N1}
 C {lab_pin.sym} 180 600 0 0 {name=l18 lab=PA}
@@ -52,6 +53,7 @@ C {lab_pin.sym} 1120 350 0 1 {name=l25 lab=VDDP}
 C {lab_pin.sym} 1080 380 0 0 {name=l26 lab=ISO_D}
 C {lab_pin.sym} 1120 410 0 1 {name=l27 lab=WL_PMID}
 C {lab_pin.sym} 1120 380 0 1 {name=l28 lab=VDD}
+T {series pair, four times the pull-down for a balanced select edge} 1160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=MPWLS W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 450 0 1 {name=l29 lab=WL_PMID}
 C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=WL_SEL_B}
@@ -72,6 +74,7 @@ C {lab_pin.sym} 1520 350 0 1 {name=l41 lab=VDDP}
 C {lab_pin.sym} 1480 380 0 0 {name=l42 lab=WL_SEL}
 C {lab_pin.sym} 1520 410 0 1 {name=l43 lab=WL_DRV_B}
 C {lab_pin.sym} 1520 380 0 1 {name=l44 lab=VDD}
+T {fanout near 2.6 into the WL driver} 1560 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MNWLD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l45 lab=WL_DRV_B}
 C {lab_pin.sym} 1480 500 0 0 {name=l46 lab=WL_SEL}
@@ -82,6 +85,7 @@ C {lab_pin.sym} 1920 350 0 1 {name=l49 lab=VDDP}
 C {lab_pin.sym} 1880 380 0 0 {name=l50 lab=WL_DRV_B}
 C {lab_pin.sym} 1920 410 0 1 {name=l51 lab=WL}
 C {lab_pin.sym} 1920 380 0 1 {name=l52 lab=VDD}
+T {charges 16 cell gates and 13 fF of wire within the WL budget} 1960 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MNWLO W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 470 0 1 {name=l53 lab=WL}
 C {lab_pin.sym} 1880 500 0 0 {name=l54 lab=WL_DRV_B}
@@ -108,6 +112,7 @@ C {lab_pin.sym} 220 1070 0 1 {name=l69 lab=VG_SEL_B}
 C {lab_pin.sym} 180 1100 0 0 {name=l70 lab=VGEN}
 C {lab_pin.sym} 220 1130 0 1 {name=l71 lab=VG_N1}
 C {lab_pin.sym} 220 1100 0 1 {name=l72 lab=VSS}
+T {small, because each enable line carries the gates of all 16 rows} 260 1090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MNVGA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l73 lab=VG_N1}
 C {lab_pin.sym} 180 1200 0 0 {name=l74 lab=PA}
@@ -118,42 +123,46 @@ C {lab_pin.sym} 220 1270 0 1 {name=l77 lab=VG_N2}
 C {lab_pin.sym} 180 1300 0 0 {name=l78 lab=PB}
 C {lab_pin.sym} 220 1330 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 220 1300 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 980 0 0 {name=MPVGI W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 980 0 0 {name=MPVGI W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 950 0 1 {name=l81 lab=VDDP}
 C {lab_pin.sym} 1080 980 0 0 {name=l82 lab=ISO}
 C {lab_pin.sym} 1120 1010 0 1 {name=l83 lab=VG_PMID}
 C {lab_pin.sym} 1120 980 0 1 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1080 0 0 {name=MPVGS W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pair, since the rising select only starts the VGND pulse} 1160 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1080 0 0 {name=MPVGS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1050 0 1 {name=l85 lab=VG_PMID}
 C {lab_pin.sym} 1080 1080 0 0 {name=l86 lab=VG_SEL_B}
 C {lab_pin.sym} 1120 1110 0 1 {name=l87 lab=VG_SEL}
 C {lab_pin.sym} 1120 1080 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MNVGS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MNVGS W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1170 0 1 {name=l89 lab=VG_SEL}
 C {lab_pin.sym} 1080 1200 0 0 {name=l90 lab=VG_SEL_B}
 C {lab_pin.sym} 1120 1230 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1120 1200 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MNVGI W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MNVGI W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1270 0 1 {name=l93 lab=VG_SEL}
 C {lab_pin.sym} 1080 1300 0 0 {name=l94 lab=ISO}
 C {lab_pin.sym} 1120 1330 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1120 1300 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 980 0 0 {name=MPVGD W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pulls the select down fast when ISO rises, so that VGND falls before WL} 1160 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 980 0 0 {name=MPVGD W=12 L=0.15 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 950 0 1 {name=l97 lab=VDDP}
 C {lab_pin.sym} 1480 980 0 0 {name=l98 lab=VG_SEL}
 C {lab_pin.sym} 1520 1010 0 1 {name=l99 lab=VG_DRV_B}
 C {lab_pin.sym} 1520 980 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MNVGD W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fanout near 4 into the 70 um driver, wide for the VGND fall at slow PMOS} 1560 970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MNVGD W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1070 0 1 {name=l101 lab=VG_DRV_B}
 C {lab_pin.sym} 1480 1100 0 0 {name=l102 lab=VG_SEL}
 C {lab_pin.sym} 1520 1130 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 1520 1100 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 980 0 0 {name=MPVGO W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {VGND rises through this device and the driver PMOS} 1560 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 980 0 0 {name=MPVGO W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 950 0 1 {name=l105 lab=VDDP}
 C {lab_pin.sym} 1880 980 0 0 {name=l106 lab=VG_DRV_B}
 C {lab_pin.sym} 1920 1010 0 1 {name=l107 lab=VGND}
 C {lab_pin.sym} 1920 980 0 1 {name=l108 lab=VDD}
-T {16 write-0 cells draw under 1 mA, and VGND must stay within 100 mV of VDDP at tt} 1960 970 0 0 0.2 0.2 {}
+T {16 write-0 cells draw about 0.8 mA, and the far VGND must stay within 150 mV of VDDP} 1960 970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=MNVGO W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 1070 0 1 {name=l109 lab=VGND}
 C {lab_pin.sym} 1880 1100 0 0 {name=l110 lab=VG_DRV_B}

@@ -18,6 +18,23 @@ Write-0 contention at tt was 65 uA a cell with MA at 0.42/0.5
    The access device sets the current from a raised VGND into a grounded bitline. MA was lengthened to
    0.8 um, which gives 48 uA and still about 25 times the read current a bitline needs.
 
+Write 0 over a stored 1 failed at fs_cold, at ss_hot and at ff, 125 C, 1.62 V
+   When the bitline falls ahead of WL, MCUT's gate-drain capacitance pulls the floating X node below
+   ground, and through MPDB so does QB; the falling Q then drags both to about -0.4 V. MPU is over-driven
+   and holds Q near 0.6 to 0.8 V, where the hvt MPUB barely conducts at -40 C and 1.62 V, so QB never
+   rises and the cell keeps its '1'. The bitcell bench missed it because its write-0 bitline sat at 0 V
+   from the start. MPUB is now a standard-Vt device, so QB recovers within the window, and MPU is
+   lengthened from 0.35 to 0.6 um, so MA wins at ss_hot. The bench now drives BL, WL and VGND in the
+   macro's order and judges the cell after BL is back at VDD. QB reaches 90% of VDD 1.09 ns (sf_cold)
+   to 1.87 ns (ff_hot) before WL falls in that bench, against a failed write before.
+
+MCUT's gate was a third of the bitline
+   Half of the drawn bitline's 86 fF was the 16 MCUT gates at 0.84/0.3 um. MCUT is now 0.45/0.3 um,
+   0.135 um2. The bitcell bench gives the same write-0 and read figures, and a write-1 margin of 687 mV at
+   fs_cold against 744 mV. In the layout, MCUT moved 0.10 um to meet the gate strap to BL, and MPDB and
+   MPUB moved up 0.04 um so that the X diffusion can widen 0.075 um clear of MCUT's gate and 0.25 um clear
+   of MPDB's; X has no contact.
+
 Write-1 margin search lost its bracket
    ngspice drops vectors made by ``let`` at the next analysis, so the bisection forgot its bounds between
    transients. The search state is kept in the ``const`` plot.
@@ -38,6 +55,17 @@ VGND rose to 51 mV at ff_hot during wake with ISO high
    As VDDP ramps, the driver's gate lags VDDP by about a threshold, so the wide PMOS is partly on. The VGND
    clamp was widened from 0.84 um to 6 um (39 mV at ff_hot).
 
+The write VGND settled late behind a 6/3 pre-driver
+   At a fanout near 9 into the 80 um output stage, the driver's gate was still falling when the 1.1 ns
+   VGEN pulse ended, and the far VGND reached only VDDP less 44 mV at tt with a 40 um pull-up. The
+   pre-driver is now 12/5 um behind a 4.0/1.26 NOR2, a fanout near 4, and the pull-up is 30 um: 46 mV at tt
+   and 109 mV at sf_cold in the row decoder bench with all 16 cells of the row written 0.
+
+The row decoder bench loaded the rows with another cell
+   It loaded WL with access gates at L = 0.5 um where the cell's is 0.8, and VGND with fixed 60 uA sinks,
+   and no row used it. It now carries 16 bitcell instances on each row that it exercises, with the drawn
+   row wire's capacitance, and four rows judge it at every corner.
+
 A supply node was left unconnected in a long instance line
    ngspice 45 replaced a node named VDD past about the 100th node of an instance line with the parameter
    vdd, which the signoff header defines, and the node then connected to nothing inside the level. The
@@ -45,6 +73,20 @@ A supply node was left unconnected in a long instance line
 
 Sequencer
 ---------
+
+Reset switched the header off together with the clamps
+   ISO and PWR_B were both set by the asynchronous reset, so the header could start to switch while the
+   clamps were still closing. Reset now raises ISO through a gate at once and sets the clamp flop on the
+   next edge, and PWR_B follows that flop an edge later, as in sleep entry.
+
+The testbench skipped a clock cycle when reset came in the low phase
+   The check inside the reset task moved the loop's fixed wait onto the clock edge, and the next
+   ``@(posedge CLK)`` then waited a whole cycle. The wait is now counted from the last falling edge.
+
+The header was on for the first 30 ns of every whole-macro run
+   Without an asynchronous reset the PWR_B flop comes up from ``uic`` with its output low, whatever the
+   ``.ic`` on its output net, so VDDP was charged before the collapsed-VDDP start could matter. The state
+   flops have fixed instance names, and the benches set the slave latch of the PWR_B and ISO flops.
 
 READY rose 32 ps before ISO fell at wake
    Both came from flops on the same edge. READY is now the state flop AND NOT ISO, so it rises 0.27 ns
@@ -60,6 +102,13 @@ read_slang reordered the ports
 
 Column
 ------
+
+The sense trip sat low at fs_cold
+   The column read bench found the far '0' of row 15 settling only 0.04 ns before SAE closed at fs_cold
+   without mismatch, and 31 of 50 mismatch samples under the 50 ps margin. The 0.42/1.0 NMOS of the sense
+   inverter held its trip at 0.85 V of 1.62 V, and a longer one added gate to the bitline. The input NMOS is
+   now 0.42/0.15 in series with an always-on 0.42/4 limiter, which raises the trip by 50 to 85 mV and
+   takes about 3 fF off the bitline, and the latch behind it is skewed for the slow '0' read.
 
 The keeper slowed every read at tt
    A 0.42/1.0 keeper gated by the sense output supplied about a third of the read current, so the bitline
@@ -86,6 +135,16 @@ Active power was 321.6 uW at tt against 300 uW
    decoder bench against 60 uA a cell, and the power bench reads 311.6 uW. The row stays open in
    ``signoff/pending`` as the first of its attempts.
 
+Active power read 356 uW at tt once the column was drawn
+   The power bench now carries the macro's top level in place and prints each block's share from its
+   supply pins (power bench at tt, extracted column): columns 131.7 uW, timing block 96.2 uW (the latch
+   clock buffer among it), input latches 63.6 uW, row decoder and power switch together 56.7 uW,
+   sequencer 8.1 uW, 356.3 uW in all. The drawn bitline carries about 86 fF, of which the 16 MCUT gates
+   are about 35 fF and the met2 run 18.5 fF. Attempt 2 ended a read's wordline with the sense latch (T4)
+   instead of T5, so that read-0 bitlines stop discharging once the value is latched: 356.2 uW, the
+   columns 1.5 uW lower. Attempt 3 narrows MCUT from 0.84 to 0.45 um (0.135 um2, above the mismatch
+   floor of 0.13 um2), taking about 17 fF of gate off every bitline: RESULT_ATTEMPT3.
+
 Write driver
 ------------
 
@@ -96,6 +155,27 @@ Two devices shared a name
 Timing
 ------
 
+A write of '1' finished after VGND fell at fs_cold in the macro
+   The march at fs_cold gave 8 bit errors, row 2 read back as 0x0000 after its first write of 0xaaaa, and
+   the far cell of row 0 dropped QB 1.07 ns after its VGND fell. The VGND pulse is about 0.9 ns between
+   half-supply crossings at tt and at fs_cold, because the chain's NMOS-limited stages speed up at fs
+   while VGND rises through a PMOS driver that slows there, and the standard-Vt MPUB now fights the QB
+   pull-down harder. T3 now ends in a 0.84/1.5 PMOS inverter (its NMOS stage shortened from 4 to 3 um),
+   so the VGND pulse stretches where PMOS is slow. RESULT_T3
+
+Precharge started within 80 ps of WDEN falling
+   The far column's PCH_B fell 77 ps after its WDEN at tt and 72 ps at fs_cold, close to the 50 ps the
+   order rows ask for, with ff_hot faster still. T7 is lengthened from 1.0 to 1.5 um.
+
+The far '0' was still unresolved when SAE closed on the drawn column
+   The extracted bitline carries about 86 fF, 18.5 fF of it the met2 run down the column, against about
+   50 fF estimated, so a '0' read lowered the bitline only to 0.72 V by the time SAE closed at tt and the
+   column read bench failed at tt and fs_cold without mismatch. The sense window had come out 0.6 ns
+   shorter than planned. The stage ahead of T4 now ends in a 0.84/1.0 PMOS inverter, which adds about
+   0.47 ns at tt and more where PMOS is slow, and the column read margin is 0.41 ns at tt, 0.42 ns at
+   fs_cold and 0.59 ns at ss_hot on the extracted column (single runs of the column read bench). A first
+   try with a 3 um PMOS added 1.8 ns at tt, more than the read needs.
+
 The busy latch let go at the end of the start pulse in one access out of four
    With ``reltol=2e-3`` the simulator took steps long enough to miss the latch's regeneration when the
    start pulse ended, and the access was cut to 0.4 ns. At the default ``reltol`` every access holds for
@@ -103,6 +183,31 @@ The busy latch let go at the end of the start pulse in one access out of four
 
 Benches
 -------
+
+reltol=2e-3 moved the march's figures
+   The march at tt on one snapshot of the design gave 0 bit errors at the default tolerance (907 s of
+   analysis) and 35 at reltol=2e-3 (757 s), and at 1.5 V 0 against 56 (951 s against 623 s). The first
+   failing read returned all ones from row 7. The benches keep the default tolerance.
+
+The sleep figures were taken while VDDP was still rising
+   Started from 0 V, VDDP rises by the header's leakage against the periphery's over about a hundred
+   microseconds, to 0.16 V at tt and 0.24 V at ff_hot, and the first cut read 3.7 mV after 200 ns. The
+   bench now stops the clock for 200 us after reset has set the sequencer, crossing that stretch in long
+   steps, and then takes the current over two windows of CLK running. The trapezoidal rule rang in the
+   grid capacitor's current after the long steps and gave a negative sleep current at tt, so this bench
+   uses Gear's method. Windows of five cycles still scatter by a few percent between neighbours at
+   reltol=1e-4 and with chgtol=1e-16 as well, which is the simulator's, since the windows do not drift.
+
+The column's cell nets are flat in its extraction
+   Magic's netlist of the column names a cell's node ``xcell3_q`` where the schematic has ``xcell3.q``,
+   and an ``.ic`` on the schematic name stopped the run. The benches address the cells by the extracted
+   names.
+
+The power bench's probes stopped the run
+   With ``.probe`` on every block's supply pins, the VDDP net was reached only through the probes' zero-volt
+   sources, KLU had no diagonal entry for its ``.ic`` and the run ended out of memory. The switch's VDDP pin
+   is not probed. ngspice also leaves out the probe of the row decoder, an instance of more than 500 nodes,
+   so the decoder and the switch share one figure, the total less the other blocks.
 
 The operating point of the whole macro did not converge
    Dynamic gmin stepping ran for more than 9 minutes of CPU on about 5,300 devices. The whole-macro benches
@@ -114,3 +219,44 @@ VDDP started at 0.7 V in power-down
    Under ``uic`` the n-wells stepped from 0 V to VDD at the first time point and coupled VDDP up through the
    periphery's source junctions. The supply nodes are now given their value from the start, and VDDP stays
    below 5 mV in the sleep bench at tt.
+
+Column layout
+-------------
+
+The write driver came out on top of another cell
+   The kit's Magic search path holds sky130_sram_macros, which has a cell named ``write_driver``, so
+   ``load`` opened it and the script painted over it. The script keeps its search path to build/layout and
+   deletes old .mag files first.
+
+Shared contacts between generated devices broke the subcell overlap rule
+   The contact bars of MA and MPD differ in width, so their shared Q contact overlapped partially between
+   two subcells. Each generated device is flattened where it is placed, so shared contacts merge in one
+   cell.
+
+The generated n-wells reached into the n-diffusion spacing
+   The pfet generator's well covers the gate ends, 0.52 um from the device centre against the 0.34 um
+   n-diffusion to n-well spacing. The generated wells are erased and one n-well column is painted on each
+   side of the cell.
+
+MA's gate end touched MPD's wider diffusion
+   With MA (0.42 um) and MPD (0.84 um) sharing the Q contact exactly, MA's gate end broke poly.4. MPD and
+   everything above it moved up 0.08 um with the two Q contacts overlapping, which set the 2.12 um row
+   pitch.
+
+MPU's source came too close to its mirror
+   It ended 0.13 um from the mirrored cell's source at the VGND edge. Both are VDD, so the diffusion runs to
+   the edge and joins its mirror, and the tap row grew to 0.95 um to keep its n-tap clear.
+
+The tap row left implant slivers
+   The n-select that Magic generates around the left n-tap bridged to MPD's and left 0.03 um slivers
+   (nsdm.2, psdm.2 in the kit's KLayout deck). The tap was narrowed to keep 0.38 um between the implants.
+
+out_iso's NMOS gate had no poly to its PMOS
+   LVS found QLB split, and QLB and SO then looked alike to Netgen, so both were reported unmatched. The
+   missing poly was drawn.
+
+The first cell was 4.98 um wide
+   The Q and QB gate contacts needed separate places to keep their li apart. Q now crosses on met1, the
+   MCUT, MPDB and MPD gate contacts stack at one x, and the cell is 4.625 um wide. The 4 um keeper and
+   limiter devices stand upright to fit the pitch, and VGND is 0.75 um wide where the Q wire and the VDD
+   pad leave room.

@@ -5,7 +5,9 @@ The faults below were found in the plan before design work, each as a failing ca
 hand against the requirements. Each row gives the fix that went into the first cut and the bench or run
 that covers it. Severity is serious where a row of the specification fails, moderate
 where a budget does. The second table holds the cases of a later reading of the plan and the
-specification, each checked by the shortest simulation that shows it. A case marked open is listed in ``signoff/pending``.
+specification, each checked by the shortest simulation that shows it. The third table holds the cases of
+a review of the first cut, its netlists, benches and clean-clone CI run. A case marked open is listed in
+``signoff/pending``.
 
 First review
 ------------
@@ -112,8 +114,9 @@ Second reading
        the next cycle's row.
      - serious
      - Every input passes an input gate and three long-channel inverters ahead of the master latch, more
-       than the CLKP insertion delay. The benches launch every input from a kit flop on CLK.
-     - hold bench at every corner (hold_margin_ns, capture_errors), and every whole-macro bench
+       than the CLKP insertion delay. The hold bench launches its inputs from a kit flop on CLK.
+     - hold bench at every corner (delay_over_insertion_ns, capture_errors), both input edges on the latest
+       latch clock
    * - S2
      - A static write-1 sweep with VGND held high lets Q rise almost to VDD, and passes cells that the short
        VGND pulse cannot flip.
@@ -128,3 +131,80 @@ Second reading
        wake.retention_errors, wake.reset_errors and access.pattern_errors. The far cell is written to '0'
        before its write of '1'.
      - rows retention, reset_isolation and worst_pattern
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A write of '0' over a stored '1' fails at fs_cold, and at ff, 125 C, 1.62 V. BL falling ahead of
+       WL drags X and QB to -0.4 V through MCUT and MPDB, MPU is over-driven and holds Q near 0.7 V, and
+       the hvt MPUB cannot raise QB. The bitcell bench passed because its bitline sat at 0 V from the start.
+     - serious
+     - MPUB is a standard-Vt device and MPU is 0.42/0.6. The bitcell bench drives BL, WL and VGND with the
+       macro's order and judges the cell with BL back high. The march starts from the inverse checkerboard,
+       so every write flips its cell. The busy latch's set pulse is three long stages.
+     - RESULT_F1
+   * - F2
+     - The write windows come from a chain of NMOS-limited stages, while VGND's edges and the write-0 QB
+       rise are PMOS-limited at fs and ss.
+     - serious
+     - The stage ahead of the sense-enable and WL fall (T4) now ends in a long PMOS, so the window between
+       VGND falling and WL falling also stretches where PMOS is slow.
+     - RESULT_F2
+   * - F3
+     - The VGND pre-driver drives the output stage at a fanout near 9, with slow edges at slow-PMOS corners.
+     - moderate
+     - NOR2 4.0/1.26 um and pre-driver 12/5 um, a fanout near 4; the pull-up is 30 um.
+     - RESULT_F3
+   * - F4
+     - Reset raised PWR_B together with ISO, so the header switched while the clamps closed.
+     - moderate
+     - Reset raises ISO through a gate at once, sets the clamp flop on the next edge and PWR_B an edge
+       later.
+     - RESULT_F4
+   * - F5
+     - Benches passed where the circuit could fail: the bitcell's write 0, the march's first pass, a sampled
+       write-0 bitline, order rows at 0 ps, totals without the failing read, a sleep figure taken while VDDP
+       was still rising, a row decoder bench loaded with another cell and run by no row, a hold bench on
+       one edge with VDDP tied to VDD, and ideal supplies at the pins.
+     - serious
+     - Each bench is reworked as in the case: edge-ordered bitcell write, the march from the inverse,
+       worst write-0 bitline over the VGND window and every written-0 column, order rows with 50 ps at the
+       far column with PCH_B, WDEN, SAE, SAE_B, ISO and ISO_B as ladders across the columns and WLEN and
+       VGEN along the drivers, the first failing read printed, the sleep bench settled, the row decoder
+       loaded with the bitcell and judged by four rows, the hold bench on both edges at the far end of the
+       latch clock with VDDP from the header, and VDD fed through 2 ohm and 100 pF of the kit's MIM
+       capacitor.
+     - RESULT_F5
+   * - F6
+     - Active power is 311.6 uW against 300 uW.
+     - serious
+     - The power bench prints each block's share. RESULT_F6_FIX
+     - RESULT_F6
+   * - F7
+     - CI cannot end within 120 minutes on two cores.
+     - serious
+     - RESULT_F7_FIX
+     - RESULT_F7
+   * - F8
+     - The Yosys script named the kit's path.
+     - moderate
+     - The Makefile writes the script with the Liberty under PDK_ROOT and fails where it is missing.
+     - ``make rtl`` with PDK_ROOT set
+   * - F9
+     - No bench drew mismatch outside the bitcell, although the single-ended read rests on a sense trip and
+       a weak cell.
+     - serious
+     - A column read bench, one column with its row driver and the timing block, reads a far '0' under 15
+       '1' cells. It found the sense trip too low, and the sense stage now has a short input NMOS over an
+       always-on 0.42/4 limiter and a latch skewed for the '0' read.
+     - RESULT_F9

@@ -11,6 +11,8 @@ module sequencer (
     logic sync_stage;
     logic rst_sync_n;
     logic ready_state;
+    logic iso_state;
+    logic sleep_request;
     logic state_enable;
     logic state_clk;
 
@@ -26,8 +28,9 @@ module sequencer (
 
     // state clock gate
     // The latch of this gate watches SLEEP in deep power-down, so the state
-    // flops take no clock edge until an edge samples SLEEP low.
-    assign state_enable = ~(PWR_B & SLEEP);
+    // flops take no clock edge until an edge samples SLEEP low. Reset keeps
+    // the gate open, so that PWR_B reaches its reset value from any state.
+    assign state_enable = ~(PWR_B & SLEEP & rst_sync_n);
 
     sky130_fd_sc_hd__dlclkp_1 state_gate (
         .CLK (CLK),
@@ -36,18 +39,26 @@ module sequencer (
     );
 
     // power-mode state
-    // The three flops are the state: (ready_state, ISO, PWR_B) is 100 active,
-    // 000 draining, 010 clamped and 011 off. Reset enters off.
+    // (ready_state, iso_state, PWR_B) is 100 active, 000 draining, 010 clamped
+    // and 011 off. Reset acts as a sleep request with ISO forced high at once.
+    // iso_state is set only on an edge and PWR_B follows it an edge later, so
+    // the header turns off at least a whole cycle after the clamps close, as in
+    // sleep entry. PWR_B has no asynchronous reset for this reason and is
+    // unknown after power-up until the second edge under reset.
+    assign sleep_request = SLEEP | ~rst_sync_n;
+
     always_ff @(posedge state_clk or negedge rst_sync_n)
-        if (!rst_sync_n) begin
+        if (!rst_sync_n)
             ready_state <= 1'b0;
-            ISO         <= 1'b1;
-            PWR_B       <= 1'b1;
-        end else begin
+        else
             ready_state <= ~SLEEP & ~PWR_B;
-            ISO         <= PWR_B | (SLEEP & ~ready_state);
-            PWR_B       <= SLEEP & ISO;
-        end
+
+    always_ff @(posedge state_clk) begin
+        iso_state <= PWR_B | (sleep_request & ~ready_state);
+        PWR_B     <= sleep_request & iso_state;
+    end
+
+    assign ISO = iso_state | ~rst_sync_n;
 
     // READY and ISO change on the same edge at wake. Qualify READY with ISO
     // so that it rises only after ISO has fallen on the transistors.

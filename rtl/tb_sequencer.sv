@@ -82,12 +82,15 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     integer unknown_outputs = 0;
     reg [3:0] unknown_seen = 4'b0000;
     reg reset_seen = 1'b0;
+    realtime iso_rise = 0.0;
+    realtime clock_fall;
 
     // expected sequence, from the power-down table
     localparam [2:0] OFF = 3'd0, WAKE = 3'd1, ON = 3'd2, ENTRY1 = 3'd3, ENTRY2 = 3'd4;
     reg [2:0] phase = OFF;
     integer sync_edges = 0;
     reg expect_ready, expect_iso, expect_pwr_b;
+    reg expect_clamped = 1'bx;
     reg expect_pass;
 
     integer edge_count = 0;
@@ -107,7 +110,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     reg        reset_during_read = 1'b0;
 
     integer cycle, index, reset_cycles;
-    integer wake_reads = 0, entries = 0, resets = 0, reads = 0;
+    integer wake_reads = 0, entries = 0, resets = 0, reads = 0, active_resets = 0;
     integer aborts_draining = 0, aborts_clamped = 0, aborts_waking = 0;
     reg reset_low_phase;
 
@@ -115,6 +118,12 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     always @(posedge dut.state_clk) state_clk_rises = state_clk_rises + 1;
 
     always #(PERIOD / 2) CLK = ~CLK;
+
+    // header order, independent of the reference sequence
+    always @(posedge ISO) iso_rise = $realtime;
+    always @(posedge PWR_B)
+        if (ISO !== 1'b1 || $realtime - iso_rise < PERIOD - 0.001)
+            fail("PWR_B rose less than a cycle after ISO");
 
     task automatic fail(input [8*48-1:0] what);
         begin
@@ -130,7 +139,9 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
                 if ($isunknown(CLKP))  unknown_seen[0] = 1'b1;
                 if ($isunknown(READY)) unknown_seen[1] = 1'b1;
                 if ($isunknown(ISO))   unknown_seen[2] = 1'b1;
-                if ($isunknown(PWR_B)) unknown_seen[3] = 1'b1;
+                // PWR_B has no asynchronous reset, so it is known only from the
+                // second edge under the first reset, as the reference is.
+                if ($isunknown(PWR_B) && !$isunknown(expect_pwr_b)) unknown_seen[3] = 1'b1;
             end
         end
     endtask
@@ -154,11 +165,20 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
         end
     endtask
 
+    // ISO rises and READY falls at once, PWR_B only on the edges that follow
     task automatic enter_reset;
         begin
             phase = OFF;
             sync_edges = 0;
-            set_outputs(1'b0, 1'b1, 1'b1);
+            set_outputs(1'b0, 1'b1, expect_pwr_b);
+        end
+    endtask
+
+    // a state edge under reset: PWR_B follows the clamp flop of the last edge
+    task automatic reset_edge;
+        begin
+            set_outputs(1'b0, 1'b1, expect_clamped);
+            expect_clamped = 1'b1;
         end
     endtask
 
@@ -167,8 +187,11 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
         begin
             if (!RST_N) begin
                 sync_edges = 0;
+                reset_edge;
             end else if (sync_edges < 2) begin
                 sync_edges = sync_edges + 1;
+                reset_edge;
+                if (sync_edges == 2 && expect_pwr_b !== 1'b1) fail("reset released with the header on");
             end else begin
                 case (phase)
                     OFF:
@@ -213,6 +236,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
                         end
                     default: fail("reference phase");
                 endcase
+                expect_clamped = expect_iso;
             end
         end
     endtask
@@ -222,6 +246,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
             RST_N = 1'b0;
             reset_seen = 1'b1;
             resets = resets + 1;
+            if (expect_iso === 1'b0) active_resets = active_resets + 1;
             if (read_pending) reset_during_read = 1'b1;
             just_woke = 1'b0;
             wake_read_edge = -1;
@@ -255,18 +280,25 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     initial begin
         for (index = 0; index < 16; index = index + 1)
             scoreboard[index] = 16'h0000;
-        set_outputs(1'b0, 1'b1, 1'b1);
+        set_outputs(1'bx, 1'bx, 1'bx);
 
         // reset test, then release from the loop
         #3;
         assert_reset;
         reset_cycles = 2;
 
+        // the edge before the loop, counted by the reference only
+        @(posedge CLK);
+        step(SLEEP);
+
         @(negedge CLK);
+        clock_fall = $realtime;
         #1;
         for (cycle = 0; cycle < CYCLES; cycle = cycle + 1) begin
             // just before the edge: read data from the last edge
-            #(PERIOD / 2 - 2);
+            // A reset asserted in the low phase has used up part of it, so
+            // the wait is taken from the falling edge to not miss the edge.
+            #(clock_fall + PERIOD / 2 - 1 - $realtime);
             if (read_pending && read_edge == edge_count && !reset_during_read) begin
                 if (Q !== read_expected) fail("read data");
                 reads = reads + 1;
@@ -324,6 +356,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
             end
 
             @(negedge CLK);
+            clock_fall = $realtime;
             #1;
             check_known;
             if (CLKP !== 1'b0) fail("CLKP high while CLK low");
@@ -334,9 +367,11 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
         if (bank.clamped_edges != 0) fail("CLKP edge into a clamped periphery");
 
         // every case must have been reached
-        $display("sequencer_sim entries = %0d, wakes read = %0d, reads = %0d, resets = %0d", entries, wake_reads, reads, resets);
+        $display("sequencer_sim entries = %0d, wakes read = %0d, reads = %0d, resets = %0d, in activity %0d",
+                 entries, wake_reads, reads, resets, active_resets);
         $display("sequencer_sim aborts: draining %0d, clamped %0d, waking %0d", aborts_draining, aborts_clamped, aborts_waking);
-        if (entries == 0 || wake_reads == 0 || reads == 0 || resets < 2) fail("sequence not covered");
+        if (entries == 0 || wake_reads == 0 || reads == 0 || resets < 2 || active_resets == 0)
+            fail("sequence not covered");
         if (aborts_draining == 0 || aborts_clamped == 0 || aborts_waking == 0) fail("abort not covered");
         unknown_outputs = unknown_seen[0] + unknown_seen[1] + unknown_seen[2] + unknown_seen[3];
         $display("sequencer_sim edges = %0d", edge_count);

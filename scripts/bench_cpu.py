@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the CPU time that ngspice reports for every bench run under a signoff output folder."""
+"""Print the CPU time that ngspice reports for every bench run under signoff output folders."""
 
 import argparse
 import re
@@ -17,8 +17,11 @@ def analysis_seconds(log):
 
 
 def table(folder):
+    """Every ngspice run under folder (a run folder with a deck), with its analysis time or None."""
     rows = []
     for log in sorted(folder.glob("**/run.log")):
+        if not (log.parent / "run.sp").exists():
+            continue
         run = log.parent.relative_to(folder)
         rows.append((str(run), analysis_seconds(log)))
     return rows
@@ -26,24 +29,32 @@ def table(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("folders", type=Path, nargs="+")
     args = parser.parse_args(argv)
-    if not args.folder.is_dir():
-        print(f"bench_cpu: no folder {args.folder}", file=sys.stderr)
-        return 1
-    rows = table(args.folder)
-    if not rows:
-        print(f"bench_cpu: no bench run under {args.folder}", file=sys.stderr)
-        return 1
+    rows = []
+    for folder in args.folders:
+        if not folder.is_dir():
+            print(f"bench_cpu: no folder {folder}", file=sys.stderr)
+            return 1
+        found = table(folder)
+        if not found:
+            print(f"bench_cpu: no bench run under {folder}", file=sys.stderr)
+            return 1
+        rows += [(f"{folder.name}/{run}", seconds) for run, seconds in found]
     total = 0.0
-    print("CPU time of each bench run, as ngspice reports its analysis (one thread a run):")
+    missing = 0
+    print("CPU time of each ngspice run, as ngspice reports its analysis (one thread a run):")
     for run, seconds in rows:
         if seconds is None:
+            missing += 1
             print(f"  {run:60s} not reported")
         else:
             total += seconds
             print(f"  {run:60s} {seconds / 60:7.2f} min")
     print(f"  {'total':60s} {total / 60:7.2f} min")
+    if missing:
+        print(f"bench_cpu: {missing} runs did not report their time, so the total is short", file=sys.stderr)
+        return 1
     return 0
 
 

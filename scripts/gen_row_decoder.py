@@ -8,11 +8,12 @@ from netlist_text import wrap, write_main
 ROWS = 16
 COLUMNS = 16
 
-# estimated met1 loads per 4 um cell pitch, until the row is drawn
-WL_SECTION_OHM = 3.6
-WL_SECTION_FF = 0.8
-VGND_SECTION_OHM = 1.0
-VGND_SECTION_FF = 0.8
+# resistance of the drawn row wires per 4.625 um column: WL met1 0.26 um, VGND met1 0.75 um; their
+# capacitance is in the extracted column, so the ladders carry none
+WL_SECTION_OHM = 2.2
+WL_SECTION_FF = 0
+VGND_SECTION_OHM = 0.83
+VGND_SECTION_FF = 0
 PREDECODED_LINE_FF = 13.0
 
 
@@ -34,7 +35,8 @@ def ladder(kind, row, ohms, farads):
     for column in range(COLUMNS):
         tap = f"{kind}_{row}_{column}"
         lines.append(f"R{kind}_{row}_{column} {previous} {tap} {ohms:g}")
-        lines.append(f"C{kind}_{row}_{column} {tap} VSS {farads:g}f")
+        if farads:
+            lines.append(f"C{kind}_{row}_{column} {tap} VSS {farads:g}f")
         previous = tap
     return lines
 
@@ -62,8 +64,7 @@ def netlist():
                    "VDDP VDD VSS row_driver")
     out.append("")
 
-    out.append("* row wires, estimated: WL met1 0.14 um and VGND met1 0.5 um on a 4 um pitch")
-    out.append("* replace with the drawn widths once the row is laid out")
+    out.append("* row wires, resistance of the drawn widths")
     for row in range(ROWS):
         out += ladder("WL", row, WL_SECTION_OHM, WL_SECTION_FF)
         out += ladder("VGND", row, VGND_SECTION_OHM, VGND_SECTION_FF)

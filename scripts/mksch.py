@@ -143,11 +143,15 @@ def sense(path):
     sh = Sheet()
     ports(sh, "BL:in SAE:in SAE_B:in SO:out QLB:out VDDP:io VDD:io VSS:io")
     sh.group("skewed inverter, high trip")
-    sh.inverter("SENSE", "BL", "SO", "VDDP", 1.5, 0.42, ln=1.0,
-                why="wide against a long NMOS, so the trip sits near VDD less a PMOS threshold")
+    sh.add("MPSENSE", "p", "SO", "BL", "VDDP", 1.5,
+           why="wide against a weak pull-down, so the trip sits near VDDP less a PMOS threshold")
+    sh.add("MNSENSE", "n", "SO", "BL", "SENSE_N", 0.42, why="short, so that the bitline carries a small gate")
+    sh.add("MNLIMIT", "n", "SENSE_N", "VDDP", "VSS", 0.42, 4.0,
+           why="long and always on, so the pull-down stays weak without a long gate on the bitline")
     sh.group("latch, open while SAE")
-    sh.clocked_inverter("PASS", "SO", "QL", "SAE", "SAE_B", "VDDP", 0.84, 0.42)
-    sh.inverter("OUT", "QL", "QLB", "VDDP", 1.0, 0.5, why="drives the isolation gate and its wire")
+    sh.clocked_inverter("PASS", "SO", "QL", "SAE", "SAE_B", "VDDP", 0.42, 0.84)
+    sh.text("NMOS of PASS and PMOS of OUT strong, since a '0' read is the slow one", 200, sh.y + 100, 0.2)
+    sh.inverter("OUT", "QL", "QLB", "VDDP", 2.0, 0.42, why="drives the isolation gate and its wire")
     sh.clocked_inverter("HOLD", "QLB", "QL", "SAE_B", "SAE", "VDDP", 0.42, 0.42)
     sh.write(path)
 
@@ -230,9 +234,10 @@ def input_latch(path):
     sh.write(path)
 
 
-# delay stages of the timing chain: a slow rising edge, a fast falling one
-CHAIN = [("T1", [1.0]), ("T2", [3.0]), ("T3", [4.0, 1.0]), ("T4", [4.0, 2.0]),
-         ("T5", [2.0]), ("T6", [1.0]), ("T7", [1.0]), ("T8", [2.0])]
+# delay stages of the timing chain: a slow rising edge, a fast falling one; a number is the length of a
+# long NMOS in the first inverter of a stage, ("p", length) a long PMOS in its second inverter
+CHAIN = [("T1", [1.0]), ("T2", [3.0]), ("T3", [3.0, ("p", 1.5)]), ("T4", [4.0, 2.0, ("p", 1.0)]),
+         ("T5", [2.0]), ("T6", [1.0]), ("T7", [1.5]), ("T8", [2.0])]
 
 
 def timing(path):
@@ -248,9 +253,10 @@ def timing(path):
     sh.inverter("START1", "START_D0", "START_D1", "VDDP", 0.42, 0.42, 0.5, 0.5)
     sh.inverter("START2", "START_D1", "START_D2", "VDDP", 0.42, 0.42, 0.5, 0.5)
     sh.inverter("START3", "START_D2", "START_D3", "VDDP", 0.42, 0.42, 0.5, 0.5)
-    sh.inverter("START4", "START_D3", "START_D4", "VDDP", 0.42, 0.42, 0.5, 0.5)
-    sh.inverter("START5", "START_D4", "START_D5", "VDDP", 0.42, 0.42, 0.5, 0.5)
-    sh.inverter("START6", "START_D5", "START_D6", "VDDP", 0.42, 0.42, 0.5, 0.5)
+    sh.inverter("START4", "START_D3", "START_D4", "VDDP", 0.42, 0.42, 1.0, 1.0,
+                why="long, so that the set pulse outlasts the busy latch's regeneration at ff_hot")
+    sh.inverter("START5", "START_D4", "START_D5", "VDDP", 0.42, 0.42, 1.0, 1.0)
+    sh.inverter("START6", "START_D5", "START_D6", "VDDP", 0.42, 0.42, 1.0, 1.0)
     sh.nand("SET", ["START_D3", "START_D6", "CE_L"], "SET_B", "VDDP", 0.42, 0.84)
     sh.text("CE_L must settle before START_D3 rises; START_D3 high and START_D6 high overlap for three stages", 200,
             sh.y + 100, 0.2)
@@ -266,9 +272,14 @@ def timing(path):
     for tap, lengths in CHAIN:
         for index, length in enumerate(lengths):
             out = tap if index == len(lengths) - 1 else f"{tap}_{index}"
-            sh.inverter(f"{tap}A{index}", previous, f"{out}_SLOW", "VDDP", 0.84, 0.42, ln=length,
-                        why=f"long NMOS sets about {int(160 * length)} ps at tt" if index == 0 else None)
-            sh.inverter(f"{tap}B{index}", f"{out}_SLOW", out, "VDDP", 0.84, 0.42)
+            if isinstance(length, tuple):
+                sh.inverter(f"{tap}A{index}", previous, f"{out}_SLOW", "VDDP", 0.84, 0.42)
+                sh.inverter(f"{tap}B{index}", f"{out}_SLOW", out, "VDDP", 0.84, 0.42, lp=length[1],
+                            why="long PMOS, so that the window also stretches where PMOS is slow")
+            else:
+                sh.inverter(f"{tap}A{index}", previous, f"{out}_SLOW", "VDDP", 0.84, 0.42, ln=length,
+                            why=f"long NMOS sets about {int(160 * length)} ps at tt" if index == 0 else None)
+                sh.inverter(f"{tap}B{index}", f"{out}_SLOW", out, "VDDP", 0.84, 0.42)
             previous = out
     sh.inverter("DONE", "T8", "DONE_B", "VDDP", 0.84, 0.42)
     for tap in ("T3", "T4", "T5", "T6", "T7"):
@@ -284,8 +295,11 @@ def timing(path):
     sh.inverter("WDD", "WDEN_N", "WDEN", "VDDP", 4.0, 2.0, why="16 write drivers and 13 fF of line")
     sh.add("MCLAMPWD", "n", "WDEN", "ISO", "VSS", 0.84)
 
-    sh.group("wordline enable from T2 to T5")
-    sh.nand("WLE", ["T2", "T5_B"], "WLEN_N", "VDDP", 0.84, 0.84)
+    sh.group("wordline enable from T2 to T5, to T4 in a read")
+    sh.nand("RDEND", ["T4", "WE_LB"], "READ_END_B", "VDDP", 0.42, 0.42)
+    sh.text("a read ends its wordline as the sense latch closes, so that read-0 bitlines stop discharging", 200,
+            sh.y + 100, 0.2)
+    sh.nand("WLE", ["T2", "T5_B", "READ_END_B"], "WLEN_N", "VDDP", 0.84, 1.26)
     sh.inverter("WLED", "WLEN_N", "WLEN", "VDDP", 2.0, 1.0)
 
     sh.group("VGND pulse from T2 to T3, writes only")
@@ -330,30 +344,31 @@ def row_driver(path, s):
     for name in ["VDDP", "VDD", "VSS"]:
         sh.pin("iopin", name)
 
-    def gate_chain(prefix, x0, y0, enable, iso, sel_b, sel, drv_b, out, sz, why):
+    def gate_chain(prefix, x0, y0, enable, iso, sel_b, sel, drv_b, out, sz):
         n1, n2, pmid = f"{prefix}_N1", f"{prefix}_N2", f"{prefix}_PMID"
+        why = sz["why"]
         # nand3, enable on top of the stack
         sh.mos(f"MP{prefix}E", "p", x0, y0, sel_b, enable, "VDDP", "VDD", s["nand_p"], 0.15)
         sh.mos(f"MP{prefix}A", "p", x0 + 300, y0, sel_b, "PA", "VDDP", "VDD", s["nand_p"], 0.15)
         sh.mos(f"MP{prefix}B", "p", x0 + 600, y0, sel_b, "PB", "VDDP", "VDD", s["nand_p"], 0.15)
-        sh.mos(f"MN{prefix}E", "n", x0, y0 + 120, sel_b, enable, n1, "VSS", s["nand_n"], 0.15)
+        sh.mos(f"MN{prefix}E", "n", x0, y0 + 120, sel_b, enable, n1, "VSS", s["nand_n"], 0.15, s["nand_why"])
         sh.mos(f"MN{prefix}A", "n", x0, y0 + 220, n1, "PA", n2, "VSS", s["nand_n"], 0.15)
         sh.mos(f"MN{prefix}B", "n", x0, y0 + 320, n2, "PB", "VSS", "VSS", s["nand_n"], 0.15)
         # nor2 with the isolation input
-        sh.mos(f"MP{prefix}I", "p", x0 + 900, y0, pmid, iso, "VDDP", "VDD", sz["nor_p"], 0.15)
+        sh.mos(f"MP{prefix}I", "p", x0 + 900, y0, pmid, iso, "VDDP", "VDD", sz["nor_p"], 0.15, why.get("nor_p"))
         sh.mos(f"MP{prefix}S", "p", x0 + 900, y0 + 100, sel, sel_b, pmid, "VDD", sz["nor_p"], 0.15)
         sh.mos(f"MN{prefix}S", "n", x0 + 900, y0 + 220, sel, sel_b, "VSS", "VSS", sz["nor_n"], 0.15)
-        sh.mos(f"MN{prefix}I", "n", x0 + 900, y0 + 320, sel, iso, "VSS", "VSS", sz["nor_n"], 0.15)
+        sh.mos(f"MN{prefix}I", "n", x0 + 900, y0 + 320, sel, iso, "VSS", "VSS", sz["nor_n"], 0.15, why.get("nor_n"))
         # predriver and driver
-        sh.mos(f"MP{prefix}D", "p", x0 + 1300, y0, drv_b, sel, "VDDP", "VDD", sz["pre_p"], 0.15)
-        sh.mos(f"MN{prefix}D", "n", x0 + 1300, y0 + 120, drv_b, sel, "VSS", "VSS", sz["pre_n"], 0.15)
-        sh.mos(f"MP{prefix}O", "p", x0 + 1700, y0, out, drv_b, "VDDP", "VDD", sz["drv_p"], 0.15, why[0])
-        sh.mos(f"MN{prefix}O", "n", x0 + 1700, y0 + 120, out, drv_b, "VSS", "VSS", sz["drv_n"], 0.15, why[1])
+        sh.mos(f"MP{prefix}D", "p", x0 + 1300, y0, drv_b, sel, "VDDP", "VDD", sz["pre_p"], 0.15, why.get("pre_p"))
+        sh.mos(f"MN{prefix}D", "n", x0 + 1300, y0 + 120, drv_b, sel, "VSS", "VSS", sz["pre_n"], 0.15, why.get("pre_n"))
+        sh.mos(f"MP{prefix}O", "p", x0 + 1700, y0, out, drv_b, "VDDP", "VDD", sz["drv_p"], 0.15, why.get("drv_p"))
+        sh.mos(f"MN{prefix}O", "n", x0 + 1700, y0 + 120, out, drv_b, "VSS", "VSS", sz["drv_n"], 0.15, why.get("drv_n"))
 
     sh.text("wordline gate and driver", 200, 300)
-    gate_chain("WL", 200, 380, "WLEN", "ISO_D", "WL_SEL_B", "WL_SEL", "WL_DRV_B", "WL", s["wl"], s["wl_why"])
+    gate_chain("WL", 200, 380, "WLEN", "ISO_D", "WL_SEL_B", "WL_SEL", "WL_DRV_B", "WL", s["wl"])
     sh.text("virtual ground gate and driver", 200, 900)
-    gate_chain("VG", 200, 980, "VGEN", "ISO", "VG_SEL_B", "VG_SEL", "VG_DRV_B", "VGND", s["vg"], s["vg_why"])
+    gate_chain("VG", 200, 980, "VGEN", "ISO", "VG_SEL_B", "VG_SEL", "VG_DRV_B", "VGND", s["vg"])
 
     sh.text("isolation delay on VDD", 200, 1500)
     sh.mos("MPISO", "ph", 200, 1580, "ISO_D", "ISO_B", "VDD", "VDD", s["iso_p"], s["iso_pl"], s["iso_pwhy"])
@@ -365,12 +380,20 @@ def row_driver(path, s):
 
 
 ROW = dict(
-    nand_p=0.42, nand_n=0.84, nor_p=1.68, nor_n=0.42,
-    wl=dict(nor_p=1.68, nor_n=0.42, pre_p=1.68, pre_n=0.84, drv_p=4.5, drv_n=2.0),
-    wl_why=(None, None),
-    vg=dict(nor_p=3.0, nor_n=0.84, pre_p=6.0, pre_n=3.0, drv_p=40.0, drv_n=40.0),
-    vg_why=("16 write-0 cells draw under 1 mA, and VGND must stay within 100 mV of VDDP at tt",
-            "1 mA of all-zero read current must lift the far VGND by under 30 mV at ff_hot, wire included"),
+    nand_p=0.42, nand_n=0.84,
+    nand_why="small, because each enable line carries the gates of all 16 rows",
+    wl=dict(nor_p=1.68, nor_n=0.42, pre_p=1.68, pre_n=0.84, drv_p=4.5, drv_n=2.0,
+            why=dict(nor_p="series pair, four times the pull-down for a balanced select edge",
+                     pre_p="fanout near 2.6 into the WL driver",
+                     drv_p="charges 16 cell gates and 13 fF of wire within the WL budget")),
+    vg=dict(nor_p=4.0, nor_n=1.26, pre_p=12.0, pre_n=5.0, drv_p=30.0, drv_n=40.0,
+            why=dict(nor_p="series pair, since the rising select only starts the VGND pulse",
+                     nor_n="pulls the select down fast when ISO rises, so that VGND falls before WL",
+                     pre_p="fanout near 4 into the 70 um driver, wide for the VGND fall at slow PMOS",
+                     pre_n="VGND rises through this device and the driver PMOS",
+                     drv_p="16 write-0 cells draw about 0.8 mA, and the far VGND must stay within 150 mV of VDDP",
+                     drv_n="1 mA of all-zero read current must lift the far VGND by under 30 mV at ff_hot, "
+                           "wire included")),
     iso_p=0.42, iso_pl=1.0, iso_n=0.42, iso_l=0.5,
     iso_why="long for sleep leakage",
     iso_pwhy="slow on purpose, so that the WL gate and clamp act after those of VGND when ISO rises",

@@ -24,7 +24,7 @@ def run(text, folder):
 
 
 def capture_deck(captured, lines, skip_bits=()):
-    """Drive qcap0..15 with the given word in each capture window and run the measure lines."""
+    """Drive q0..15 with the given word in the cycle before each capture edge and run the measure lines."""
     stop = benches.edge_ns(max(captured) + 1) + benches.HALF
     out = ["measure test", "VDD vdd 0 1.8"]
     for bit in range(benches.COLUMNS):
@@ -33,10 +33,10 @@ def capture_deck(captured, lines, skip_bits=()):
         points = ["0 0"]
         for capture in sorted(captured):
             level = 1.8 * ((captured[capture] >> bit) & 1)
-            start = benches.edge_ns(capture)
-            points.append(f"{start + 0.5}n {level}")
-            points.append(f"{start + benches.PERIOD_NS - 0.5}n {level}")
-        out.append(f"VQ{bit} qcap{bit} 0 PWL({' '.join(points)})")
+            end = benches.edge_ns(capture)
+            points.append(f"{end - benches.PERIOD_NS + 0.5}n {level}")
+            points.append(f"{end - 0.5}n {level}")
+        out.append(f"VQ{bit} q{bit} 0 PWL({' '.join(points)})")
     out += [".control", f"tran 1n {stop}n", "let half = 0.5 * vecmax(v(vdd))"]
     out += lines + [".endc", ".end"]
     return "\n".join(out) + "\n"
@@ -45,6 +45,7 @@ def capture_deck(captured, lines, skip_bits=()):
 def bench_with_reads(reads):
     bench = benches.Bench("measure test", 10)
     for edge, word in reads:
+        bench.access(edge, False, edge + 4)
         bench.expect(edge, word, "bit_errors")
     return bench
 
@@ -103,9 +104,105 @@ def test_slowest_of_missing_measure_fails(tmp_path):
     assert "rror" in log
 
 
-def test_launch_one_edge_early():
+FAILING = re.compile(r"first failing read: sampled before edge (\d+), address (\d+), word read (\d+)")
+
+
+def test_first_failing_read_named(tmp_path):
+    bench = bench_with_reads([(2, 0xAAAA), (3, 0x5555), (4, 0x1234)])
+    captured = {3: 0xAAAA, 4: 0x5555 ^ 0x0003, 5: 0x0000}
+    values, log = run(capture_deck(captured, bench.error_count()), tmp_path)
+    assert values.get("bit_errors") == 2 + 5, log
+    assert FAILING.search(log).groups() == ("4", "7", str(0x5555 ^ 0x0003)), log
+
+
+def test_no_failing_read_named(tmp_path):
+    bench = bench_with_reads([(2, 0xAAAA), (3, 0x5555)])
+    values, log = run(capture_deck({3: 0xAAAA, 4: 0x5555}, bench.error_count()), tmp_path)
+    assert values.get("bit_errors") == 0 and FAILING.search(log) is None, log
+
+
+@pytest.mark.parametrize("order", [(1e-9, 3e-9, 2e-9), (3e-9, 2e-9, 1e-9), (2e-9, 1e-9, 3e-9)])
+def test_fastest_in_any_order(tmp_path, order):
+    lines = [f"let delay{index} = {value}" for index, value in enumerate(order)]
+    lines += benches.fastest([f"delay{index}" for index in range(len(order))], "fastest")
+    lines += ["let fastest_ns = fastest * 1e9", "print fastest_ns"]
+    values, log = run(capture_deck({2: 0}, lines), tmp_path)
+    assert values.get("fastest_ns") == pytest.approx(1.0), log
+
+
+def test_launch_after_the_edge_before():
     bench = benches.Bench("launch test", 4)
     pwl = bench.pwl([0, 0, 1, 1])
-    # the pin must be 1 at edge 2, so the launch flop sees 1 before edge 1
-    change = benches.edge_ns(1) - benches.HALF
-    assert pwl == f"0n 0 {change:g}n 0 {change + 0.1:g}n {{supply}}"
+    # the pin must be 1 at edge 2, so it changes just after edge 1, as a flop on CLK launches it
+    change = benches.edge_ns(1) + benches.LAUNCH_NS
+    assert pwl == f"0n 0 {change:g}n 0 {change + benches.INPUT_EDGE_NS:g}n {{supply}}"
+
+
+def test_operation_table():
+    bench = benches.Bench("table test", 4)
+    bench.access(1, True, 3, 0x00FF)
+    bench.access(2, False, 3)
+    bench.access(3, True, 5, 0x1234, enable=0)
+    assert bench.table() == ["* edge  operation      address", "*    1  write 0x00ff    3",
+                             "*    2  read            3", ""]
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_state_flops_by_their_q():
+    text = (CASES / "bench_sequencer_flops.spice").read_text()
+    assert benches.state_flops(text) == ["Xpwr_b_reg", "Xiso_state_reg"]
+    assert benches.state_flops(text, ("iso_state", "PWR_B")) == ["Xiso_state_reg", "Xpwr_b_reg"]
+
+
+def test_state_flop_missing_fails():
+    text = (CASES / "bench_sequencer_flops.spice").read_text()
+    with pytest.raises(ValueError):
+        benches.state_flops(text.replace("PWR_B sky130", "OTHER sky130"))
+    with pytest.raises(ValueError):
+        benches.state_flops("garbled\n")
+
+
+def test_state_flop_twice_fails():
+    text = (CASES / "bench_sequencer_flops.spice").read_text()
+    with pytest.raises(ValueError):
+        benches.state_flops(text.replace(" spare ", " PWR_B "))
+
+
+BLOCKS = ["XSWITCH VDDP VDD 0 power_switch", "XA VDDP VDD 0 load", "XB VDDP", "+ VDD 0 load",
+          "XWIDE VDDP VDD 0 " + " ".join(f"N{index}" for index in range(120)) + " wide"]
+
+
+def breakdown_deck(lines):
+    out = ["breakdown test", ".subckt power_switch VDDP VDD VSS", "R1 VDD VDDP 1", ".ends",
+           ".subckt load VDDP VDD VSS", "R1 VDD VSS 1k", "R2 VDDP VSS 2k", ".ends",
+           ".subckt wide VDDP VDD VSS " + " ".join(f"N{index}" for index in range(120)), "R1 VDD VSS 4k",
+           ".ends", "VDD VDD 0 1.8"] + BLOCKS
+    pins = benches.supply_pins(BLOCKS)
+    out.append(".probe " + " ".join(f"i({name},{pin})" for name, pin, _, _ in pins))
+    out += [".ic v(VDDP)=1.7", ".option klu", ".control", "tran 1n 20n",
+            "meas tran supply_current avg i(vdd) from=5n to=15n"]
+    out += lines(pins) + [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def test_supply_pins_found():
+    assert benches.supply_pins(BLOCKS) == [
+        ("XA", 1, "VDDP", "load"), ("XA", 2, "VDD", "load"), ("XB", 1, "VDDP", "load"), ("XB", 2, "VDD", "load")]
+    assert benches.unprobed(BLOCKS) == "power_switch_and_wide"
+
+
+def test_breakdown_known_answer(tmp_path):
+    remainder = benches.unprobed(BLOCKS)
+    values, log = run(breakdown_deck(lambda pins: benches.breakdown(pins, 5, 15, remainder)), tmp_path)
+    vddp = 1.8 / (1 + 1 / 1000)
+    load = 2 * (1.8 / 1000 + vddp / 2000) * 1.8 * 1e6
+    assert values.get("power_load_uw") == pytest.approx(load, rel=1e-3), log
+    assert values.get(f"power_{remainder}_uw") == pytest.approx(1.8 / 4000 * 1.8 * 1e6, rel=1e-3), log
+
+
+def test_breakdown_missing_probe_fails(tmp_path):
+    lines = lambda pins: benches.breakdown(pins + [("XC", 1, "VDD", "load")], 5, 15, "wide")
+    values, log = run(breakdown_deck(lines), tmp_path)
+    assert "power_wide_uw" not in values or "rror" in log

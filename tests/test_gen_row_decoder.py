@@ -48,16 +48,21 @@ def test_predecoder_inputs(lines):
     assert high[1:5] == ["A2", "A2B", "A3", "A3B"]
 
 
-@pytest.mark.parametrize("kind, ohms", [("WL", 3.6), ("VGND", 1.0)])
+@pytest.mark.parametrize("kind, ohms", [("WL", 2.2), ("VGND", 0.83)])
 def test_ladders(lines, kind, ohms):
     resistors = [line.split() for line in lines if line.startswith(f"R{kind}_7_")]
     assert len(resistors) == 16
     assert resistors[0][1:3] == [f"{kind}_DRV_7", f"{kind}_7_0"]
     assert resistors[15][1:3] == [f"{kind}_7_14", f"{kind}_7_15"]
     assert all(float(fields[3]) == ohms for fields in resistors)
-    capacitors = [line.split() for line in lines if line.startswith(f"C{kind}_7_")]
-    assert [fields[1] for fields in capacitors] == [f"{kind}_7_{column}" for column in range(16)]
-    assert all(fields[3] == "0.8f" for fields in capacitors)
+    # the wire capacitance sits in the extracted column
+    assert not any(line.startswith(f"C{kind}_") for line in lines)
+
+
+def test_ladder_with_capacitance():
+    lines = gen_row_decoder.ladder("WL", 3, 2.0, 0.5)
+    assert lines[:2] == ["RWL_3_0 WL_DRV_3 WL_3_0 2", "CWL_3_0 WL_3_0 VSS 0.5f"]
+    assert len(lines) == 32
 
 
 def test_committed_netlist_is_current():

@@ -8,7 +8,10 @@ periphery supply while the array keeps its data, and the wake-up is counted in c
 
 Every block is at transistor level on the kit's 1.8 V devices: leaf cells are xschem schematics under
 `cells/`, the levels above are SPICE under `spice/`, and the power-mode sequencer is SystemVerilog in
-`rtl/`, synthesised onto sky130_fd_sc_hd and simulated on the kit's transistor-level cells.
+`rtl/`, synthesised onto sky130_fd_sc_hd and simulated on the kit's transistor-level cells. One column
+(16 bitcells, precharge and keeper, sense stage and latch, output isolation, write driver) is drawn in
+Magic by `layout/column.tcl`, and every whole-macro bench simulates its capacitance extraction in all 16
+columns. The other blocks are simulated from their schematics with estimated wire loads.
 
 ```
  CLK SLEEP RST_N                     CE WE A[3:0] D[15:0]
@@ -34,36 +37,24 @@ Every block is at transistor level on the kit's 1.8 V devices: leaf cells are xs
 
 ## Results
 
-Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the schematic with estimated wire
-loads. No block is drawn yet, so no figure comes from an extracted layout, and the rows that the
-specification holds on the extracted column stay open.
+RESULTS_TABLE
 
-| figure | tt | worst corner | limit | bench |
-|---|---|---|---|---|
-| bit errors, checkerboard and inverse at 50 MHz (march.bit_errors) | 0 | 120 at fs_cold | 0 | march |
-| bit errors at 1.5 V (stretch) | 48 | | 0 | march |
-| read access, clock edge to Q (access.t_access_ns) | 3.71 ns | 5.99 ns at ss_hot | 8 ns | access |
-| errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | access |
-| far-cell VGND rise, all-zero row read | 21.7 mV | 27.8 mV at ff_hot | 50 mV | access |
-| read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 429.8, 8.8, 394.5 mV | | 80 mV | bitcell |
-| write-1 margin, same samples: mean, sigma, mean - 4 sigma | 833.5, 10.6, 791.2 mV | | 100 mV | bitcell |
-| wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | wake |
-| retention errors after wakes from collapsed VDDP | 0 | 8 at fs_cold | 0 | wake |
-| errors in the other 15 rows after a reset in a write | 0 | 4 at fs_cold | 0 | wake |
-| sleep current, CLK running at 50 MHz | 1.59 uA | 5.36 uA at ff_hot | 30 uA (10 uA stretch) | sleep |
-| highest VDDP in power-down | 3.7 mV | 10.4 mV at ff_hot | | sleep |
-| power, alternating write and read of the checkerboard at 50 MHz | 311.6 uW | | 300 uW | power |
-| write-0 bitline while VGND is high | 20.5 mV | 27.9 mV at ff_hot | 100 mV | march |
-| self-timed cycle end, edge to bitline back at 90% | 5.00 ns | 7.73 ns at ss_hot | 12 ns | march |
-| narrowest order separation (precharge after WDEN) | 0.087 ns | 0.061 ns at ff_hot | above 0 | march |
-| input delay less CLKP insertion delay | 1.09 ns | 0.87 ns at ff_hot | above 0 | hold |
-| sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | sequencer_sim |
+## Column layout
 
-Every figure in the table is from the `signoff run signoff/liven_bank.toml -j 6` that `.ci/run` made on a
-clean clone of this version, and is read from that run's `spec/values.csv` and run logs. The sequencer
-figures come from an Icarus simulation of the RTL, the others from ngspice on the schematic.
+![column layout, periphery on the left](doc/column_layout.png)
 
-Every other row of the specification, and every part not built yet, is listed in `signoff/pending`.
+| figure | value |
+|---|---|
+| column, 16 bits with its periphery | 4.625 um x 64.82 um, 299.8 um2 |
+| bitcell pitch | 4.625 um along the word line, 2.12 um along the bitline (9.81 um2) |
+| area per bit | 18.7 um2 with the column's periphery, 10.6 um2 for the array and its taps |
+| extracted bitline wiring | 18.2 fF |
+
+The cells are mirrored in pairs about the bitline and VGND edges. WL runs in met1 0.26 um wide (about
+2.2 ohm a cell), VGND in met1 up to 0.75 um wide (about 0.83 ohm a cell), and BL in met2 down to the
+sense stage. Neighbouring columns must be mirrored, since a straight copy brings an hvt PMOS within the
+hvt spacing of its neighbour's standard-Vt device. The column passes the kit's KLayout DRC deck and
+Magic's full rules with no error, and its LVS matches (`signoff run signoff/column.toml`).
 
 ## Ports
 
@@ -86,16 +77,17 @@ in its own cycle.
 
 ## Set-up and use
 
-The project needs the tools of this machine's image: ngspice 45, xschem, Yosys, Icarus Verilog, the
-SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS`
-from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The project needs the tools of this machine's image: ngspice 45, xschem, Yosys, Icarus Verilog, Magic,
+Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line
+of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`.
 
 Build everything and run the checkerboard march of the whole macro at tt:
 
     make tt
 
-Build everything, run the unit tests, then `signoff run` on every configuration in `signoff/`:
+Build everything (the column layout too), run the unit tests, then `signoff run` on every configuration in
+`signoff/` (`liven_bank.toml` for the macro, `column.toml` for the drawn column):
 
     make test
 
@@ -111,6 +103,8 @@ Debian packages that the build uses and then calls `make test`.
 | rtl/ | the sequencer, its synthesis script and its self-checking testbench |
 | benches/ | ngspice decks; the whole-macro decks are typed out by `scripts/gen_benches.py` |
 | scripts/ | generators, netlisting and post-processing |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
-| tests/ | unit tests of the project's own scripts and measurements |
+| layout/ | the Magic script of the column and of each leaf in it, run by `make layout` |
+| signoff/ | the configurations of the macro and of the column, the locked limits and the pending list |
+| crossings/ | the configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
+| doc/ | design review, design notes, the record of the crossings and the column's picture |
+| tests/ | unit tests of the project's own scripts and measurements; `tests/faults/` holds the planted faults |

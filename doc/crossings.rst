@@ -1,0 +1,96 @@
+Corner crossings
+================
+
+The five corners of CI leave some combinations of the specified ranges (1.62 V to 1.98 V, -40 C to
+125 C) out. The shortest bench of each block was run once at those crossings, outside CI, from
+``crossings/crossings.toml``. That configuration holds the cells and benches of
+``signoff/liven_bank.toml`` and ``signoff/column.toml`` and the rows that those benches feed, with their
+limits.
+
+Crossings
+---------
+
+=====================  =======  =====  ======  =========
+crossing               process  VDD    temp    res, cap
+=====================  =======  =====  ======  =========
+ss_cold                ss       1.62   -40 C   high
+ff_hot_low_supply      ff       1.62   125 C   low
+tt_cold_high_supply    tt       1.98   -40 C   typical
+ss_hot_rc_low          ss       1.62   125 C   low
+ff_hot_rc_high         ff       1.98   125 C   high
+=====================  =======  =====  ======  =========
+
+The last two are ss_hot and ff_hot with their passives swapped.
+
+Run
+---
+
+Every figure in the results table comes from one run, started on Fri Dec 25 12:08:27 UTC 2026 and
+finished at 12:26:36 UTC::
+
+    make crossings CROSSINGS_OUT=/tmp/crossings/run1
+
+which runs ``signoff run crossings/crossings.toml -j 1 --out /tmp/crossings/run1`` after ``make all
+layout``. The benches and netlists that it read equal those of commit 3889b6b. Its verdict was
+SIGNOFF FAIL, with 13 of 14 spec items passed.
+
+The column_read and sleep benches simulate the column as Magic's capacitance extraction of
+``build/layout/column.gds``, and every other cell as its schematic. The run's report labels these
+rows as schematic as well.
+
+The bitcell margins and the column read rows are sampled in CI. Here they are plain rows on the
+nominal draw, because the sampled rows are judged only where the specification places them. The two
+sigma rows therefore print the nominal margin a second time and gate nothing, and the goals on mean
+minus 4 sigma are left out.
+
+Results
+-------
+
+Each cell gives the figure as the run printed it, to six significant digits, in the unit that its name
+ends with where it has one, then pass or miss against the limit.
+
+==============================  =======  ==============  =================  ===================  ==============  ==============
+figure                          limit    ss_cold         ff_hot_low_supply  tt_cold_high_supply  ss_hot_rc_low   ff_hot_rc_high
+==============================  =======  ==============  =================  ===================  ==============  ==============
+bitcell.write0_ok               >= 1     1 pass          1 pass             1 pass               1 pass          1 pass
+bitcell.read_snm_mv             >= 80    451.1 pass      443.98 pass        539.09 pass          460.52 pass     512.47 pass
+bitcell.write1_margin_mv        >= 100   794.785 pass    868.174 pass       1133.51 pass         838.818 pass    1123.59 pass
+row_decoder.decode_errors       <= 0     0 pass          0 pass             0 pass               0 pass          0 pass
+row_decoder.write_vgnd_drop_mv  <= 150   68.46 pass      24.87 pass         83.619 pass          13.279 pass     40.196 pass
+row_decoder.read_vgnd_rise_mv   <= 50    17.9974 pass    19.262 pass        27.6768 pass         15.6305 pass    27.1443 pass
+row_decoder.iso_order_ns        >= 0.05  1.20353 pass    0.584722 pass      0.363348 pass        0.986762 pass   0.330863 pass
+column_read.read_margin_ns      >= 0.05  0.821068 pass   0.587649 pass      0.315613 pass        0.592277 pass   0.499769 pass
+column_read.read_errors         <= 0     0 pass          0 pass             0 pass               0 pass          0 pass
+hold.delay_over_insertion_ns    >= 0     1.01709 pass    0.90806 pass       0.50776 pass         1.28767 pass    0.63322 pass
+hold.capture_errors             <= 0     0 pass          0 pass             0 pass               0 pass          0 pass
+sleep.sleep_current_ua          <= 30    1.15593 pass    3.11299 pass       1.48455 pass         1.46098 pass    4.35949 pass
+sleep.current_settle_pct        <= 1     2.38657 miss    0.178863 pass      1.26322 miss         1.05128 miss    1.22755 miss
+sleep.vddp_settle_pct           <= 1     0.0438448 pass  0 pass             0.0461034 pass       0.0302259 pass  0 pass
+sleep.vddp_max_v                no row   0.128894        0.111613           0.190485             0.578066        0.237602
+==============================  =======  ==============  =================  ===================  ==============  ==============
+
+Every sleep current also meets the 10 uA stretch row. At ff_hot_low_supply, tt_cold_high_supply and
+ff_hot_rc_high the bitcell bench prints no write-1 pulse width, because its search still flipped the
+cell at its lower bound of one edge time (0.15 ns). That figure has no row.
+
+Misses
+------
+
+Sleep current settling (sleep.current_settle_pct)
+   The mean supply current over the last 100 ns of power-down differed from the 100 ns before by 2.39%
+   at ss_cold, 1.26% at tt_cold_high_supply, 1.23% at ff_hot_rc_high and 1.05% at ss_hot_rc_low,
+   against 1%. The current was still falling at ss_cold (1.184 uA to 1.156 uA) and ff_hot_rc_high, and
+   still rising at the other two. VDDP was settled at every crossing (0.05% or less), but it sat between
+   0.11 V and 0.58 V in power-down, the highest at ss_hot_rc_low.
+
+   The same bench was run at the CI corners ss_hot and ff_hot on Fri Dec 25 12:29:35 UTC 2026 with
+   ``signoff sim signoff/liven_bank.toml sleep --corner ss_hot,ff_hot -j 1 --out
+   /tmp/crossings/sleep_ci_corners``, with the column extracted as above. It gave 2.03% at ss_hot (a
+   miss) and 0.82% at ff_hot, with VDDP at 0.580 V and 0.238 V, so the miss is not special to the
+   crossings.
+
+Not run
+-------
+
+The march, access, wake and power benches were not run at the crossings, nor any mismatch sample. No
+crossing puts sf or fs at 125 C, or ss or ff at -40 C and 1.98 V.

@@ -143,7 +143,11 @@ Active power read 356 uW at tt once the column was drawn
    are about 35 fF and the met2 run 18.5 fF. Attempt 2 ended a read's wordline with the sense latch (T4)
    instead of T5, so that read-0 bitlines stop discharging once the value is latched: 356.2 uW, the
    columns 1.5 uW lower. Attempt 3 narrows MCUT from 0.84 to 0.45 um (0.135 um2, above the mismatch
-   floor of 0.13 um2), taking about 17 fF of gate off every bitline: RESULT_ATTEMPT3.
+   floor of 0.13 um2), taking about 17 fF of gate off every bitline: 355.7 uW with T3's PMOS stage at 1.5 um (power bench at
+   tt, extracted column), the columns 13 uW lower and the row decoder and switch 12 uW higher, since the
+   longer VGND pulse of the write repair below draws more contention current. The read window now spans
+   that stretch too, so a read-0 bitline discharges fully; giving reads their own shorter tap is the next
+   candidate.
 
 Write driver
 ------------
@@ -161,7 +165,10 @@ A write of '1' finished after VGND fell at fs_cold in the macro
    half-supply crossings at tt and at fs_cold, because the chain's NMOS-limited stages speed up at fs
    while VGND rises through a PMOS driver that slows there, and the standard-Vt MPUB now fights the QB
    pull-down harder. T3 now ends in a 0.84/1.5 PMOS inverter (its NMOS stage shortened from 4 to 3 um),
-   so the VGND pulse stretches where PMOS is slow. RESULT_T3
+   so the VGND pulse stretches where PMOS is slow. At 1.5 um the march at fs_cold had no bit error but the
+   far cell's QB still fell 0.17 ns after its VGND; at 2.0 um it falls 1.22 ns before, and the cycle ends
+   11.0 ns after the edge at ss_hot against the row's 12 ns (march at fs_cold and ss_hot, extracted
+   column).
 
 Precharge started within 80 ps of WDEN falling
    The far column's PCH_B fell 77 ps after its WDEN at tt and 72 ps at fs_cold, close to the 50 ps the
@@ -187,16 +194,22 @@ Benches
 reltol=2e-3 moved the march's figures
    The march at tt on one snapshot of the design gave 0 bit errors at the default tolerance (907 s of
    analysis) and 35 at reltol=2e-3 (757 s), and at 1.5 V 0 against 56 (951 s against 623 s). The first
-   failing read returned all ones from row 7. The benches keep the default tolerance.
+   failing read returned all ones from row 7. Gear's method on the same march at tt ran past 29 minutes of
+   analysis, against 21.8 at the default, and was stopped. The benches keep the default tolerance and
+   method.
 
 The sleep figures were taken while VDDP was still rising
    Started from 0 V, VDDP rises by the header's leakage against the periphery's over about a hundred
-   microseconds, to 0.16 V at tt and 0.24 V at ff_hot, and the first cut read 3.7 mV after 200 ns. The
+   microseconds, to 0.16 V at tt and 0.58 V at ss_hot, and the first cut read 3.7 mV after 200 ns. The
    bench now stops the clock for 200 us after reset has set the sequencer, crossing that stretch in long
-   steps, and then takes the current over two windows of CLK running. The trapezoidal rule rang in the
-   grid capacitor's current after the long steps and gave a negative sleep current at tt, so this bench
-   uses Gear's method. Windows of five cycles still scatter by a few percent between neighbours at
-   reltol=1e-4 and with chgtol=1e-16 as well, which is the simulator's, since the windows do not drift.
+   steps, and then takes the current and VDDP over two windows of five cycles with CLK running.
+
+The sleep current scattered between windows after the pause
+   Neighbouring windows differed by up to 8%, whatever the method or tolerance. The clock's edges after the
+   pause were written with six significant digits, so each 150 ps ramp at 200 us collapsed to a step. Times
+   are now written to the ps, and the two windows agree within 0.02% at tt and ss_hot. With those edges
+   the trapezoidal rule and Gear's method still differ, 1.65 uA against 1.23 uA at tt, and the bench keeps
+   the trapezoidal rule of every other bench.
 
 The column's cell nets are flat in its extraction
    Magic's netlist of the column names a cell's node ``xcell3_q`` where the schematic has ``xcell3.q``,

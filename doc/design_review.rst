@@ -152,25 +152,25 @@ Review of the first cut
      - MPUB is a standard-Vt device and MPU is 0.42/0.6. The bitcell bench drives BL, WL and VGND with the
        macro's order and judges the cell with BL back high. The march starts from the inverse checkerboard,
        so every write flips its cell. The busy latch's set pulse is three long stages.
-     - RESULT_F1
+     - bitcell bench at every corner (row write0_cell); march at every corner from the inverse checkerboard (rows function_tt, checkerboard); wake bench (rows retention, reset_isolation); planted fault tests/faults/bitcell_short_pullup.patch
    * - F2
      - The write windows come from a chain of NMOS-limited stages, while VGND's edges and the write-0 QB
        rise are PMOS-limited at fs and ss.
      - serious
      - The stage ahead of the sense-enable and WL fall (T4) now ends in a long PMOS, so the window between
        VGND falling and WL falling also stretches where PMOS is slow.
-     - RESULT_F2
+     - march at every corner on the far cell (rows write0_window and write1_window, at least 50 ps)
    * - F3
      - The VGND pre-driver drives the output stage at a fanout near 9, with slow edges at slow-PMOS corners.
      - moderate
      - NOR2 4.0/1.26 um and pre-driver 12/5 um, a fanout near 4; the pull-up is 30 um.
-     - RESULT_F3
+     - row decoder bench at every corner (rows row_write_vgnd_drop, row_iso_order)
    * - F4
      - Reset raised PWR_B together with ISO, so the header switched while the clamps closed.
      - moderate
      - Reset raises ISO through a gate at once, sets the clamp flop on the next edge and PWR_B an edge
        later.
-     - RESULT_F4
+     - sequencer testbench (rows sequencer_bench, sequencer_reset); wake bench, reset in a write (rows reset_isolation, reset_order)
    * - F5
      - Benches passed where the circuit could fail: the bitcell's write 0, the march's first pass, a sampled
        write-0 bitline, order rows at 0 ps, totals without the failing read, a sleep figure taken while VDDP
@@ -184,17 +184,17 @@ Review of the first cut
        loaded with the bitcell and judged by four rows, the hold bench on both edges at the far end of the
        latch clock with VDDP from the header, and VDD fed through 2 ohm and 100 pF of the kit's MIM
        capacitor.
-     - RESULT_F5
+     - the rows named in each bench, at every corner
    * - F6
      - Active power is 311.6 uW against 300 uW.
      - serious
-     - The power bench prints each block's share. RESULT_F6_FIX
-     - RESULT_F6
+     - The power bench prints each block's share. Attempts 2 and 3 ended a read's wordline with the sense latch and narrowed MCUT to 0.45 um; the row stays open with its best figure.
+     - power bench at tt (row active_power, open in signoff/pending)
    * - F7
      - CI cannot end within 120 minutes on two cores.
      - serious
-     - RESULT_F7_FIX
-     - RESULT_F7
+     - The benches launch their inputs from sources with a flop's edge and load Q with a flop's pin capacitance, the wake bench is 61 cycles (76 before), every whole-macro bench starts its first access at edge 4 (6 before), and the sleep bench crosses its settling in long steps. Loosening the tolerance moved the march's figures and was refused. The run is still over its budget and stays open.
+     - the CPU table that .ci/run prints (open in signoff/pending as ci_cpu_time)
    * - F8
      - The Yosys script named the kit's path.
      - moderate
@@ -207,4 +207,4 @@ Review of the first cut
      - A column read bench, one column with its row driver and the timing block, reads a far '0' under 15
        '1' cells. It found the sense trip too low, and the sense stage now has a short input NMOS over an
        always-on 0.42/4 limiter and a latch skewed for the '0' read.
-     - RESULT_F9
+     - column read bench on the extracted column, 50 fixed-seed samples at ss_hot and fs_cold (rows column_read_margin, column_read_errors in signoff/column.toml)

@@ -236,7 +236,7 @@ def input_latch(path):
 
 # delay stages of the timing chain: a slow rising edge, a fast falling one; a number is the length of a
 # long NMOS in the first inverter of a stage, ("p", length) a long PMOS in its second inverter
-CHAIN = [("T1", [1.0]), ("T2", [3.0]), ("T3", [3.0, ("p", 1.5)]), ("T4", [4.0, 2.0, ("p", 1.0)]),
+CHAIN = [("T1", [1.0]), ("T2", [3.0]), ("T3", [3.0, ("p", 2.0)]), ("T4", [4.0, 2.0, ("p", 1.0)]),
          ("T5", [2.0]), ("T6", [1.0]), ("T7", [1.5]), ("T8", [2.0])]
 
 

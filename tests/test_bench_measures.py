@@ -206,3 +206,12 @@ def test_breakdown_missing_probe_fails(tmp_path):
     lines = lambda pins: benches.breakdown(pins + [("XC", 1, "VDD", "load")], 5, 15, "wide")
     values, log = run(breakdown_deck(lines), tmp_path)
     assert "power_wide_uw" not in values or "rror" in log
+
+
+def test_clock_edges_keep_their_ramp_after_a_long_pause():
+    bench = benches.Bench("clock test", 3)
+    bench.clock_pause = (1, 200000)
+    words = bench.clock_pwl().split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    assert times[-4:] == pytest.approx([200049.925, 200050.075, 200059.925, 200060.075])
+    assert all(later > earlier for earlier, later in zip(times[1:], times[2:]))

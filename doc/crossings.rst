@@ -89,6 +89,11 @@ Sleep current settling (sleep.current_settle_pct)
    miss) and 0.82% at ff_hot, with VDDP at 0.580 V and 0.238 V, so the miss is not special to the
    crossings.
 
+   The cause was found later in the bench: its clock edges after the 200 us pause were written with six
+   significant digits, so each 150 ps ramp collapsed to a step. With the times written to the ps the two
+   windows agree within 0.02% at tt and ss_hot (single runs of the sleep bench). The crossings have not
+   been run again with the mended bench.
+
 Not run
 -------
 

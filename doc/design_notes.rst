@@ -216,6 +216,12 @@ The column's cell nets are flat in its extraction
    and an ``.ic`` on the schematic name stopped the run. The benches address the cells by the extracted
    names.
 
+The reset of the wake bench landed before the write had begun at 1.62 V
+   RST_N fell 1.5 ns after the edge, which at ss_hot, sf_cold and fs_cold is before VGND rises, so the
+   order of VGND and WL was never tested there and its measure found nothing. The VGND pulse runs from
+   about 2.0 to 3.3 ns after the edge at ff_hot and 3.7 to 5.5 ns at the 1.62 V corners, so the reset is
+   now aimed at 2.6, 3.3 or 4.6 ns after the edge by supply.
+
 The power bench's probes stopped the run
    With ``.probe`` on every block's supply pins, the VDDP net was reached only through the probes' zero-volt
    sources, KLU had no diagonal entry for its ``.ic`` and the run ended out of memory. The switch's VDDP pin

@@ -215,3 +215,14 @@ def test_clock_edges_keep_their_ramp_after_a_long_pause():
     times = [float(word.rstrip("n")) for word in words[0::2]]
     assert times[-4:] == pytest.approx([200049.925, 200050.075, 200059.925, 200060.075])
     assert all(later > earlier for earlier, later in zip(times[1:], times[2:]))
+
+
+def test_pwl_time_after_a_parameter(tmp_path):
+    text = benches.pwl_text([(0, 0), ((10, "aim"), 0), ((10.1, "aim"), 1)])
+    assert text == "0n 0 {(10+aim)*1e-9} 0 {(10.1+aim)*1e-9} {supply}"
+    deck = "\n".join(["pwl test", ".param supply=1.8", ".param aim={supply > 1.7 ? 3.3 : 4.6}",
+                      f"VA a 0 PWL({text})", "RA a 0 1k", ".control", "tran 0.1n 20n",
+                      "meas tran rise when v(a)=0.9 rise=1", "let rise_ns = rise * 1e9", "print rise_ns",
+                      ".endc", ".end"]) + "\n"
+    values, log = run(deck, tmp_path)
+    assert values.get("rise_ns") == pytest.approx(13.35, abs=0.01), log

@@ -37,7 +37,47 @@ columns. The other blocks are simulated from their schematics with estimated wir
 
 ## Results
 
-RESULTS_TABLE
+Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
+configurations that `.ci/run` made on a clean clone of this version, read from its `spec/values.csv`
+files and run logs. The whole-macro benches and the column read simulate the drawn column as its
+capacitance extraction in every column (marked extracted); the other blocks, and the bitcell, row decoder
+and hold benches, are schematics with estimated wire loads. The sequencer figures come from an Icarus
+simulation of the RTL.
+
+| figure | tt | worst corner | limit | netlist | bench |
+|---|---|---|---|---|---|
+| bit errors, checkerboard over its inverse and back at 50 MHz | 0 | 0 | 0 | extracted | march |
+| bit errors at 1.5 V (stretch) | 0 | | 0 | extracted | march |
+| read access, clock edge to Q | 3.70 ns | 5.89 ns at ss_hot | 8 ns | extracted | access |
+| errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | extracted | access |
+| far-cell VGND rise, all-zero row read | 20.5 mV | 25.6 mV at ff_hot | 50 mV | extracted | access |
+| read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 447.7, 8.1, 415.3 mV | | 80 mV | schematic | bitcell |
+| write-1 margin, same samples: mean, sigma, mean - 4 sigma | 815.0, 17.8, 743.8 mV | | 100 mV | schematic | bitcell |
+| write 0 over 1 with the macro's edge order | writes | writes at every corner | writes | schematic | bitcell |
+| wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | extracted | wake |
+| retention errors after wakes from collapsed VDDP | 0 | 0 | 0 | extracted | wake |
+| errors in the other 15 rows after a reset in a write | 0 | 0 | 0 | extracted | wake |
+| far VGND falls before far WL in that reset | 0.31 ns | 0.26 ns at ff_hot | 0.05 ns | extracted | wake |
+| sleep current, settled, CLK running at 50 MHz | 1.65 uA | 4.78 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
+| VDDP in power-down, settled | 0.16 V | 0.58 V at ss_hot | | extracted | sleep |
+| power, alternating write and read of the checkerboard at 50 MHz | 363.2 uW | | 300 uW | extracted | power |
+| highest write-0 bitline while VGND is high | 34.7 mV | 40.4 mV at ff_hot | 100 mV | extracted | march |
+| far written-0 cell's QB at 90% before its WL falls | 3.53 ns | 2.97 ns at ff_hot | 0.05 ns | extracted | march |
+| far written-1 cell's QB at 10% before its VGND falls | 1.60 ns | 1.22 ns at fs_cold | 0.05 ns | extracted | march |
+| narrowest order separation (precharge after WDEN, far column) | 0.125 ns | 0.083 ns at fs_cold | 0.05 ns | extracted | march |
+| self-timed cycle end, edge to bitline back at 90% | 7.43 ns | 11.01 ns at ss_hot | 12 ns | extracted | march |
+| column read margin, far '0' under 15 '1' cells, 50 samples | | 2.76 ns at fs_cold | 0.05 ns | extracted | column_read |
+| VGND drop of a row written all 0 | 46.2 mV | 109.2 mV at sf_cold | 150 mV | schematic | row_decoder |
+| input delay less CLKP insertion delay, both edges | 0.75 ns | 0.63 ns at ff_hot | above 0 | schematic | hold |
+| sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | RTL | sequencer_sim |
+
+The power bench gives each block's share at tt: columns 116.6 uW, timing block (with the input latches'
+clock buffer) 98.9 uW, row decoder and power switch together 75.9 uW, input latches 63.7 uW, sequencer
+8.1 uW. The whole run's ngspice analysis took 228 CPU-minutes, against a budget of 150.
+
+Every row and part not met or not built yet is listed in `signoff/pending`, with its reason. The
+configuration of the macro ends SIGNOFF OPEN; that of the column lists its two read rows as open,
+because their bench also holds the undrawn timing block and row driver.
 
 ## Column layout
 

@@ -38,7 +38,8 @@ columns. The other blocks are simulated from their schematics with estimated wir
 ## Results
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of this version, read from its `spec/values.csv`
+configurations that `.ci/run` made on a clean clone of commit 851fa97, whose design and benches this
+version keeps, read from its `spec/values.csv`
 files and run logs. The whole-macro benches and the column read simulate the drawn column as its
 capacitance extraction in every column (marked extracted); the other blocks, and the bitcell, row decoder
 and hold benches, are schematics with estimated wire loads. The sequencer figures come from an Icarus
@@ -73,7 +74,8 @@ simulation of the RTL.
 
 The power bench gives each block's share at tt: columns 116.6 uW, timing block (with the input latches'
 clock buffer) 98.9 uW, row decoder and power switch together 75.9 uW, input latches 63.7 uW, sequencer
-8.1 uW. The whole run's ngspice analysis took 228 CPU-minutes, against a budget of 150.
+8.1 uW. The whole run's ngspice analysis took 247 CPU-minutes in that run (228 in an earlier clean-clone
+run of the same benches, with equal figures), against a budget of 150.
 
 Every row and part not met or not built yet is listed in `signoff/pending`, with its reason. The
 configuration of the macro ends SIGNOFF OPEN; that of the column lists its two read rows as open,

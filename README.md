@@ -39,8 +39,7 @@ columns. The other blocks are simulated from their schematics with estimated wir
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
 configurations that `.ci/run` made on a clean clone of commit 851fa97, whose design and benches this
-version keeps, read from its `spec/values.csv`
-files and run logs. The whole-macro benches and the column read simulate the drawn column as its
+version keeps, read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read simulate the drawn column as its
 capacitance extraction in every column (marked extracted); the other blocks, and the bitcell, row decoder
 and hold benches, are schematics with estimated wire loads. The sequencer figures come from an Icarus
 simulation of the RTL.

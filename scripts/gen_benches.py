@@ -104,9 +104,9 @@ def bits(word):
 class Bench:
     """Cycle-by-cycle stimulus at the macro's pins."""
 
-    def __init__(self, title, edges, sequencer_flops=()):
+    def __init__(self, title, edges):
         self.title = title
-        self.sequencer_flops = sequencer_flops
+        self.sequencer_flops = ()
         self.edges = edges
         self.pins = {name: [0] * edges for name in INPUTS}
         self.reads = []
@@ -370,13 +370,6 @@ def slowest(names, result):
     """The largest of the named measures, as max(a, b) = (a + b + |a - b|) / 2."""
     lines = [f"let {result} = {names[0]}"]
     lines += [f"let {result} = 0.5 * ({result} + {name} + abs({result} - {name}))" for name in names[1:]]
-    return lines
-
-
-def fastest(names, result):
-    """The smallest of the named measures, as min(a, b) = (a + b - |a - b|) / 2."""
-    lines = [f"let {result} = {names[0]}"]
-    lines += [f"let {result} = 0.5 * ({result} + {name} - abs({result} - {name}))" for name in names[1:]]
     return lines
 
 

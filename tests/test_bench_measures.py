@@ -121,15 +121,6 @@ def test_no_failing_read_named(tmp_path):
     assert values.get("bit_errors") == 0 and FAILING.search(log) is None, log
 
 
-@pytest.mark.parametrize("order", [(1e-9, 3e-9, 2e-9), (3e-9, 2e-9, 1e-9), (2e-9, 1e-9, 3e-9)])
-def test_fastest_in_any_order(tmp_path, order):
-    lines = [f"let delay{index} = {value}" for index, value in enumerate(order)]
-    lines += benches.fastest([f"delay{index}" for index in range(len(order))], "fastest")
-    lines += ["let fastest_ns = fastest * 1e9", "print fastest_ns"]
-    values, log = run(capture_deck({2: 0}, lines), tmp_path)
-    assert values.get("fastest_ns") == pytest.approx(1.0), log
-
-
 def test_launch_after_the_edge_before():
     bench = benches.Bench("launch test", 4)
     pwl = bench.pwl([0, 0, 1, 1])

@@ -73,26 +73,29 @@ Every sleep current also meets the 10 uA stretch row. At ff_hot_low_supply, tt_c
 ff_hot_rc_high the bitcell bench prints no write-1 pulse width, because its search still flipped the
 cell at its lower bound of one edge time (0.15 ns). That figure has no row.
 
-Misses
-------
+Sleep bench after the mended clock edges
+----------------------------------------
 
-Sleep current settling (sleep.current_settle_pct)
-   The mean supply current over the last 100 ns of power-down differed from the 100 ns before by 2.39%
-   at ss_cold, 1.26% at tt_cold_high_supply, 1.23% at ff_hot_rc_high and 1.05% at ss_hot_rc_low,
-   against 1%. The current was still falling at ss_cold (1.184 uA to 1.156 uA) and ff_hot_rc_high, and
-   still rising at the other two. VDDP was settled at every crossing (0.05% or less), but it sat between
-   0.11 V and 0.58 V in power-down, the highest at ss_hot_rc_low.
+The sleep rows above missed their current-settling limit at four crossings. The cause was in the bench:
+its clock edges after the 200 us pause were written with six significant digits, so each 150 ps ramp
+collapsed to a step. With the times written to the ps, the sleep bench alone was run again at the five
+crossings, started on Fri Dec 25 17:02:47 UTC 2026 and finished at 17:08:39 UTC::
 
-   The same bench was run at the CI corners ss_hot and ff_hot on Fri Dec 25 12:29:35 UTC 2026 with
-   ``signoff sim signoff/liven_bank.toml sleep --corner ss_hot,ff_hot -j 1 --out
-   /tmp/crossings/sleep_ci_corners``, with the column extracted as above. It gave 2.03% at ss_hot (a
-   miss) and 0.82% at ff_hot, with VDDP at 0.580 V and 0.238 V, so the miss is not special to the
-   crossings.
+    signoff sim crossings/crossings.toml sleep -j 1 --out /tmp/crossings/run2
 
-   The cause was found later in the bench: its clock edges after the 200 us pause were written with six
-   significant digits, so each 150 ps ramp collapsed to a step. With the times written to the ps the two
-   windows agree within 0.02% at tt and ss_hot (single runs of the sleep bench). The crossings have not
-   been run again with the mended bench.
+with the benches of commit d036ae4 and the column extracted as above. Every sleep row is met there.
+
+============================  =======  ========  =================  ===================  =============  ==============
+figure                        limit    ss_cold   ff_hot_low_supply  tt_cold_high_supply  ss_hot_rc_low  ff_hot_rc_high
+============================  =======  ========  =================  ===================  =============  ==============
+sleep.sleep_current_ua        <= 30    1.4206    3.3407             1.839                1.6187         4.7775
+sleep.current_settle_pct      <= 1     0.016049  0.0032329          0.013051             0.016618       0.0015699
+sleep.vddp_settle_pct         <= 1     0.043549  0                  0.045569             0.030252       0
+sleep.vddp_max_v              no row   0.12931   0.11196            0.19096              0.57955        0.23801
+============================  =======  ========  =================  ===================  =============  ==============
+
+Every sleep current also meets the 10 uA stretch row. VDDP sits between 0.11 V and 0.58 V in
+power-down, the highest at ss_hot_rc_low.
 
 Not run
 -------

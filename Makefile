@@ -6,7 +6,7 @@ CONFIG := signoff/liven_bank.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup cells rtl netlists schematics benches tt test unit signoff clean
+.PHONY: all setup cells rtl netlists benches tt test unit signoff clean
 all: cells rtl netlists benches layout
 
 setup:
@@ -38,10 +38,6 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v scripts/gate_to_spice.py
 	$(PYTHON) scripts/gate_to_spice.py $< -o $@
 
 # generated sources, committed beside their generators
-GENERATED_CELLS := $(filter-out cells/bitcell.sch,$(wildcard cells/*.sch))
-schematics: scripts/mksch.py
-	$(PYTHON) scripts/mksch.py cells
-
 BENCH_DECKS := benches/march.sp benches/access.sp benches/power.sp benches/wake.sp benches/sleep.sp
 benches: $(BENCH_DECKS)
 $(BENCH_DECKS) &: scripts/gen_benches.py build/rtl/sequencer.spice
@@ -100,3 +96,22 @@ CROSSINGS_OUT ?= build/crossings
 .PHONY: crossings
 crossings: all layout
 	signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) --out $(CROSSINGS_OUT)
+
+# sequencer through the stock OpenROAD flow, with its routing and corner slack
+.PHONY: flow
+flow:
+	flow/sequencer.sh build/flow
+	$(PYTHON) scripts/flow_report.py --read build/flow
+
+# access model over the whole supply and temperature range at tt, run outside CI
+MODEL_SWEEP_OUT ?= build/model_sweep
+
+.PHONY: model-sweep
+model-sweep: all
+	signoff sim $(CONFIG) model --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --at temp=-40,0,27,85,125 -j 2 --out $(MODEL_SWEEP_OUT)
+	$(PYTHON) model/sweep.py $(MODEL_SWEEP_OUT) --table doc/model_sweep.csv --curve doc/model_access.png
+
+# datasheet curves from the last signoff run of both configurations
+.PHONY: plots
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/liven_bank build/signoff/column --out doc/plots --limits signoff/liven_bank.limits.toml

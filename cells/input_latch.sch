@@ -4,188 +4,246 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/mksch.py} 40 -80 0 0 0.4 0.4 {}
-C {ipin.sym} 40 40 0 0 {name=p1 lab=PIN}
-C {ipin.sym} 40 80 0 0 {name=p2 lab=CK}
-C {opin.sym} 40 120 0 0 {name=p3 lab=DL}
-C {opin.sym} 40 160 0 0 {name=p4 lab=DLB}
-C {iopin.sym} 40 200 0 0 {name=p5 lab=VDDP}
-C {iopin.sym} 40 240 0 0 {name=p6 lab=VDD}
-C {iopin.sym} 40 280 0 0 {name=p7 lab=VSS}
-T {input gate and hold delay} 200 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 780 0 0 {name=MPIN W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 750 0 1 {name=l1 lab=VDDP}
-C {lab_pin.sym} 180 780 0 0 {name=l2 lab=PIN}
-C {lab_pin.sym} 220 810 0 1 {name=l3 lab=DELAY0}
-C {lab_pin.sym} 220 780 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 780 0 0 {name=MNIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 750 0 1 {name=l5 lab=DELAY0}
-C {lab_pin.sym} 480 780 0 0 {name=l6 lab=PIN}
-C {lab_pin.sym} 520 810 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 520 780 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 780 0 0 {name=MPHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 750 0 1 {name=l9 lab=VDDP}
-C {lab_pin.sym} 780 780 0 0 {name=l10 lab=DELAY0}
-C {lab_pin.sym} 820 810 0 1 {name=l11 lab=DELAY1}
-C {lab_pin.sym} 820 780 0 1 {name=l12 lab=VDD}
-T {long, so the input arrives after the CLKP insertion delay at every corner} 860 770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 780 0 0 {name=MNHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 750 0 1 {name=l13 lab=DELAY1}
-C {lab_pin.sym} 1080 780 0 0 {name=l14 lab=DELAY0}
-C {lab_pin.sym} 1120 810 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1120 780 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 780 0 0 {name=MPHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 750 0 1 {name=l17 lab=VDDP}
-C {lab_pin.sym} 1380 780 0 0 {name=l18 lab=DELAY1}
-C {lab_pin.sym} 1420 810 0 1 {name=l19 lab=DELAY2}
-C {lab_pin.sym} 1420 780 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 780 0 0 {name=MNHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 750 0 1 {name=l21 lab=DELAY2}
-C {lab_pin.sym} 1680 780 0 0 {name=l22 lab=DELAY1}
-C {lab_pin.sym} 1720 810 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 1720 780 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 780 0 0 {name=MPHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 750 0 1 {name=l25 lab=VDDP}
-C {lab_pin.sym} 1980 780 0 0 {name=l26 lab=DELAY2}
-C {lab_pin.sym} 2020 810 0 1 {name=l27 lab=DELAY3}
-C {lab_pin.sym} 2020 780 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 780 0 0 {name=MNHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 750 0 1 {name=l29 lab=DELAY3}
-C {lab_pin.sym} 2280 780 0 0 {name=l30 lab=DELAY2}
-C {lab_pin.sym} 2320 810 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 2320 780 0 1 {name=l32 lab=VSS}
-T {local clock} 200 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1080 0 0 {name=MPCKB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1050 0 1 {name=l33 lab=VDDP}
-C {lab_pin.sym} 180 1080 0 0 {name=l34 lab=CK}
-C {lab_pin.sym} 220 1110 0 1 {name=l35 lab=CKB}
-C {lab_pin.sym} 220 1080 0 1 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1080 0 0 {name=MNCKB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1050 0 1 {name=l37 lab=CKB}
-C {lab_pin.sym} 480 1080 0 0 {name=l38 lab=CK}
-C {lab_pin.sym} 520 1110 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 520 1080 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1080 0 0 {name=MPCKD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1050 0 1 {name=l41 lab=VDDP}
-C {lab_pin.sym} 780 1080 0 0 {name=l42 lab=CKB}
-C {lab_pin.sym} 820 1110 0 1 {name=l43 lab=CKD}
-C {lab_pin.sym} 820 1080 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1080 0 0 {name=MNCKD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1050 0 1 {name=l45 lab=CKD}
-C {lab_pin.sym} 1080 1080 0 0 {name=l46 lab=CKB}
-C {lab_pin.sym} 1120 1110 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1120 1080 0 1 {name=l48 lab=VSS}
-T {master, open while CK is low} 200 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1380 0 0 {name=MPMPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1350 0 1 {name=l49 lab=VDDP}
-C {lab_pin.sym} 180 1380 0 0 {name=l50 lab=DELAY3}
-C {lab_pin.sym} 220 1410 0 1 {name=l51 lab=MPASS_P}
-C {lab_pin.sym} 220 1380 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1380 0 0 {name=MPMPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1350 0 1 {name=l53 lab=MPASS_P}
-C {lab_pin.sym} 480 1380 0 0 {name=l54 lab=CKD}
-C {lab_pin.sym} 520 1410 0 1 {name=l55 lab=MASTER}
-C {lab_pin.sym} 520 1380 0 1 {name=l56 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1380 0 0 {name=MNMPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1350 0 1 {name=l57 lab=MASTER}
-C {lab_pin.sym} 780 1380 0 0 {name=l58 lab=CKB}
-C {lab_pin.sym} 820 1410 0 1 {name=l59 lab=MPASS_N}
-C {lab_pin.sym} 820 1380 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1380 0 0 {name=MNMPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1350 0 1 {name=l61 lab=MPASS_N}
-C {lab_pin.sym} 1080 1380 0 0 {name=l62 lab=DELAY3}
-C {lab_pin.sym} 1120 1410 0 1 {name=l63 lab=VSS}
-C {lab_pin.sym} 1120 1380 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1380 0 0 {name=MPMINV W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1350 0 1 {name=l65 lab=VDDP}
-C {lab_pin.sym} 1380 1380 0 0 {name=l66 lab=MASTER}
-C {lab_pin.sym} 1420 1410 0 1 {name=l67 lab=MASTER_B}
-C {lab_pin.sym} 1420 1380 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1380 0 0 {name=MNMINV W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1350 0 1 {name=l69 lab=MASTER_B}
-C {lab_pin.sym} 1680 1380 0 0 {name=l70 lab=MASTER}
-C {lab_pin.sym} 1720 1410 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 1720 1380 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1380 0 0 {name=MPMHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1350 0 1 {name=l73 lab=VDDP}
-C {lab_pin.sym} 1980 1380 0 0 {name=l74 lab=MASTER_B}
-C {lab_pin.sym} 2020 1410 0 1 {name=l75 lab=MHOLD_P}
-C {lab_pin.sym} 2020 1380 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1380 0 0 {name=MPMHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1350 0 1 {name=l77 lab=MHOLD_P}
-C {lab_pin.sym} 2280 1380 0 0 {name=l78 lab=CKB}
-C {lab_pin.sym} 2320 1410 0 1 {name=l79 lab=MASTER}
-C {lab_pin.sym} 2320 1380 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1380 0 0 {name=MNMHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1350 0 1 {name=l81 lab=MASTER}
-C {lab_pin.sym} 2580 1380 0 0 {name=l82 lab=CKD}
-C {lab_pin.sym} 2620 1410 0 1 {name=l83 lab=MHOLD_N}
-C {lab_pin.sym} 2620 1380 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1530 0 0 {name=MNMHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1500 0 1 {name=l85 lab=MHOLD_N}
-C {lab_pin.sym} 180 1530 0 0 {name=l86 lab=MASTER_B}
-C {lab_pin.sym} 220 1560 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 220 1530 0 1 {name=l88 lab=VSS}
-T {slave, open while CK is high} 200 1750 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1830 0 0 {name=MPSPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1800 0 1 {name=l89 lab=VDDP}
-C {lab_pin.sym} 180 1830 0 0 {name=l90 lab=MASTER_B}
-C {lab_pin.sym} 220 1860 0 1 {name=l91 lab=SPASS_P}
-C {lab_pin.sym} 220 1830 0 1 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1830 0 0 {name=MPSPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1800 0 1 {name=l93 lab=SPASS_P}
-C {lab_pin.sym} 480 1830 0 0 {name=l94 lab=CKB}
-C {lab_pin.sym} 520 1860 0 1 {name=l95 lab=SLAVE}
-C {lab_pin.sym} 520 1830 0 1 {name=l96 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1830 0 0 {name=MNSPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1800 0 1 {name=l97 lab=SLAVE}
-C {lab_pin.sym} 780 1830 0 0 {name=l98 lab=CKD}
-C {lab_pin.sym} 820 1860 0 1 {name=l99 lab=SPASS_N}
-C {lab_pin.sym} 820 1830 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1830 0 0 {name=MNSPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1800 0 1 {name=l101 lab=SPASS_N}
-C {lab_pin.sym} 1080 1830 0 0 {name=l102 lab=MASTER_B}
-C {lab_pin.sym} 1120 1860 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1120 1830 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1830 0 0 {name=MPSINV W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 1800 0 1 {name=l105 lab=VDDP}
-C {lab_pin.sym} 1380 1830 0 0 {name=l106 lab=SLAVE}
-C {lab_pin.sym} 1420 1860 0 1 {name=l107 lab=DL}
-C {lab_pin.sym} 1420 1830 0 1 {name=l108 lab=VDD}
-T {drives the decoder or driver inputs and their wire} 1460 1820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1830 0 0 {name=MNSINV W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 1800 0 1 {name=l109 lab=DL}
-C {lab_pin.sym} 1680 1830 0 0 {name=l110 lab=SLAVE}
-C {lab_pin.sym} 1720 1860 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1720 1830 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1830 0 0 {name=MPSHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1800 0 1 {name=l113 lab=VDDP}
-C {lab_pin.sym} 1980 1830 0 0 {name=l114 lab=DL}
-C {lab_pin.sym} 2020 1860 0 1 {name=l115 lab=SHOLD_P}
-C {lab_pin.sym} 2020 1830 0 1 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1830 0 0 {name=MPSHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2320 1800 0 1 {name=l117 lab=SHOLD_P}
-C {lab_pin.sym} 2280 1830 0 0 {name=l118 lab=CKD}
-C {lab_pin.sym} 2320 1860 0 1 {name=l119 lab=SLAVE}
-C {lab_pin.sym} 2320 1830 0 1 {name=l120 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 1830 0 0 {name=MNSHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1800 0 1 {name=l121 lab=SLAVE}
-C {lab_pin.sym} 2580 1830 0 0 {name=l122 lab=CKB}
-C {lab_pin.sym} 2620 1860 0 1 {name=l123 lab=SHOLD_N}
-C {lab_pin.sym} 2620 1830 0 1 {name=l124 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1980 0 0 {name=MNSHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1950 0 1 {name=l125 lab=SHOLD_N}
-C {lab_pin.sym} 180 1980 0 0 {name=l126 lab=DL}
-C {lab_pin.sym} 220 2010 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 220 1980 0 1 {name=l128 lab=VSS}
-T {complement} 200 2200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2280 0 0 {name=MPCOMP W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2250 0 1 {name=l129 lab=VDDP}
-C {lab_pin.sym} 180 2280 0 0 {name=l130 lab=DL}
-C {lab_pin.sym} 220 2310 0 1 {name=l131 lab=DLB}
-C {lab_pin.sym} 220 2280 0 1 {name=l132 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 2280 0 0 {name=MNCOMP W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 2250 0 1 {name=l133 lab=DLB}
-C {lab_pin.sym} 480 2280 0 0 {name=l134 lab=DL}
-C {lab_pin.sym} 520 2310 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 520 2280 0 1 {name=l136 lab=VSS}
+C {ipin.sym} 0 -80 0 0 {name=p1 lab=PIN}
+C {ipin.sym} 0 225 0 0 {name=p2 lab=CK}
+C {opin.sym} 3700 -120 0 0 {name=p3 lab=DL}
+C {opin.sym} 3700 225 0 0 {name=p4 lab=DLB}
+C {iopin.sym} 0 40 0 1 {name=p5 lab=VDDP}
+C {iopin.sym} 0 0 0 1 {name=p6 lab=VDD}
+C {iopin.sym} 0 420 0 1 {name=p7 lab=VSS}
+T {local clock} 160 -200 0 0 0.3 0.3 {}
+T {input gate and hold delay} 620 -200 0 0 0.3 0.3 {}
+T {master, open while CK is low} 1460 -200 0 0 0.3 0.3 {}
+T {slave, open while CK is high} 2460 -200 0 0 0.3 0.3 {}
+T {complement} 3440 -200 0 0 0.3 0.3 {}
+N 0 0 3540 0 {lab=VDD}
+N 0 40 3520 40 {lab=VDDP}
+N 0 420 3540 420 {lab=VSS}
+N 300 480 2860 480 {lab=CKB}
+N 500 520 2840 520 {lab=CKD}
+C {lab_wire.sym} 1000 480 0 0 {name=l1 lab=CKB}
+C {lab_wire.sym} 1000 520 0 0 {name=l2 lab=CKD}
+N 220 70 220 40 {lab=VDDP}
+N 220 100 240 100 {lab=VDD}
+N 240 100 240 0 {lab=VDD}
+N 220 130 220 320 {lab=CKB}
+N 0 225 180 225 {lab=CK}
+N 180 100 180 350 {lab=CK}
+N 220 380 220 420 {lab=VSS}
+N 220 350 240 350 {lab=VSS}
+N 240 350 240 420 {lab=VSS}
+N 220 225 380 225 {lab=CKB}
+N 300 225 300 480 {lab=CKB}
+N 420 70 420 40 {lab=VDDP}
+N 420 100 440 100 {lab=VDD}
+N 440 100 440 0 {lab=VDD}
+N 420 130 420 320 {lab=CKD}
+N 380 100 380 350 {lab=CKB}
+N 420 380 420 420 {lab=VSS}
+N 420 350 440 350 {lab=VSS}
+N 440 350 440 420 {lab=VSS}
+N 420 225 500 225 {lab=CKD}
+N 500 225 500 520 {lab=CKD}
+N 0 -80 640 -80 {lab=PIN}
+N 640 -80 640 225 {lab=PIN}
+N 640 225 680 225 {lab=PIN}
+N 720 70 720 40 {lab=VDDP}
+N 720 100 740 100 {lab=VDD}
+N 740 100 740 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MPIN W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 130 720 320 {lab=DELAY0}
+N 680 100 680 350 {lab=PIN}
+C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=MNIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 720 380 720 420 {lab=VSS}
+N 720 350 740 350 {lab=VSS}
+N 740 350 740 420 {lab=VSS}
+N 720 225 880 225 {lab=DELAY0}
+C {lab_wire.sym} 780 225 0 0 {name=l3 lab=DELAY0}
+T {long, so the input arrives after the CLKP
+insertion delay at every corner} 880 -70 0 0 0.2 0.2 {}
+N 920 70 920 40 {lab=VDDP}
+N 920 100 940 100 {lab=VDD}
+N 940 100 940 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MPHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 920 130 920 320 {lab=DELAY1}
+N 880 100 880 350 {lab=DELAY0}
+C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=MNHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 920 380 920 420 {lab=VSS}
+N 920 350 940 350 {lab=VSS}
+N 940 350 940 420 {lab=VSS}
+N 920 225 1080 225 {lab=DELAY1}
+C {lab_wire.sym} 980 225 0 0 {name=l4 lab=DELAY1}
+N 1120 70 1120 40 {lab=VDDP}
+N 1120 100 1140 100 {lab=VDD}
+N 1140 100 1140 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MPHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1120 130 1120 320 {lab=DELAY2}
+N 1080 100 1080 350 {lab=DELAY1}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=MNHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1120 380 1120 420 {lab=VSS}
+N 1120 350 1140 350 {lab=VSS}
+N 1140 350 1140 420 {lab=VSS}
+N 1120 225 1280 225 {lab=DELAY2}
+C {lab_wire.sym} 1180 225 0 0 {name=l5 lab=DELAY2}
+N 1320 70 1320 40 {lab=VDDP}
+N 1320 100 1340 100 {lab=VDD}
+N 1340 100 1340 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1320 130 1320 320 {lab=DELAY3}
+N 1280 100 1280 350 {lab=DELAY2}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 350 0 0 {name=MNHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1320 380 1320 420 {lab=VSS}
+N 1320 350 1340 350 {lab=VSS}
+N 1340 350 1340 420 {lab=VSS}
+N 1320 225 1520 225 {lab=DELAY3}
+C {lab_wire.sym} 1380 225 0 0 {name=l6 lab=DELAY3}
+N 1620 70 1620 40 {lab=VDDP}
+N 1620 100 1640 100 {lab=VDD}
+N 1620 180 1640 180 {lab=VDD}
+N 1640 180 1640 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPCKB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=MNCKB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MPCKD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=MNCKD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPMPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1620 130 1620 150 {lab=MPASS_P}
+C {lab_wire.sym} 1620 140 0 0 {name=l7 lab=MPASS_P}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 180 0 0 {name=MPMPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1620 210 1620 240 {lab=MASTER}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 270 0 0 {name=MNMPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1620 300 1620 320 {lab=MPASS_N}
+C {lab_wire.sym} 1620 310 0 0 {name=l8 lab=MPASS_N}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 350 0 0 {name=MNMPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1620 380 1620 420 {lab=VSS}
+N 1620 270 1640 270 {lab=VSS}
+N 1620 350 1640 350 {lab=VSS}
+N 1640 270 1640 420 {lab=VSS}
+N 1580 100 1520 100 {lab=DELAY3}
+N 1580 350 1520 350 {lab=DELAY3}
+N 1520 100 1520 350 {lab=DELAY3}
+N 1580 180 1540 180 {lab=CKD}
+N 1540 180 1540 520 {lab=CKD}
+N 1580 270 1560 270 {lab=CKB}
+N 1560 270 1560 480 {lab=CKB}
+N 1620 225 1920 225 {lab=MASTER}
+C {lab_wire.sym} 1700 225 0 0 {name=l9 lab=MASTER}
+N 1920 70 1920 40 {lab=VDDP}
+N 1920 100 1940 100 {lab=VDD}
+N 1920 180 1940 180 {lab=VDD}
+N 1940 180 1940 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPMINV W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MNMINV W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MPMHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1920 130 1920 150 {lab=MHOLD_P}
+C {lab_wire.sym} 1920 140 0 0 {name=l10 lab=MHOLD_P}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 180 0 0 {name=MPMHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1920 210 1920 240 {lab=MASTER}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 270 0 0 {name=MNMHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1920 300 1920 320 {lab=MHOLD_N}
+C {lab_wire.sym} 1920 310 0 0 {name=l11 lab=MHOLD_N}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 350 0 0 {name=MNMHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1920 380 1920 420 {lab=VSS}
+N 1920 270 1940 270 {lab=VSS}
+N 1920 350 1940 350 {lab=VSS}
+N 1940 270 1940 420 {lab=VSS}
+N 1880 100 1820 100 {lab=MASTER_B}
+N 1880 350 1820 350 {lab=MASTER_B}
+N 1820 100 1820 350 {lab=MASTER_B}
+N 1880 180 1840 180 {lab=CKB}
+N 1840 180 1840 480 {lab=CKB}
+N 1880 270 1860 270 {lab=CKD}
+N 1860 270 1860 520 {lab=CKD}
+N 1920 225 2180 225 {lab=MASTER}
+N 2220 70 2220 40 {lab=VDDP}
+N 2220 100 2240 100 {lab=VDD}
+N 2240 100 2240 0 {lab=VDD}
+N 2220 130 2220 320 {lab=MASTER_B}
+N 2180 100 2180 350 {lab=MASTER}
+N 2220 380 2220 420 {lab=VSS}
+N 2220 350 2240 350 {lab=VSS}
+N 2240 350 2240 420 {lab=VSS}
+N 2220 225 2520 225 {lab=MASTER_B}
+C {lab_wire.sym} 2360 225 0 0 {name=l12 lab=MASTER_B}
+N 2260 225 2260 450 {lab=MASTER_B}
+N 2260 450 1820 450 {lab=MASTER_B}
+N 1820 450 1820 350 {lab=MASTER_B}
+N 2620 70 2620 40 {lab=VDDP}
+N 2620 100 2640 100 {lab=VDD}
+N 2620 180 2640 180 {lab=VDD}
+N 2640 180 2640 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPSPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2620 130 2620 150 {lab=SPASS_P}
+C {lab_wire.sym} 2620 140 0 0 {name=l13 lab=SPASS_P}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=MPSPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2620 210 2620 240 {lab=SLAVE}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 270 0 0 {name=MNSPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2620 300 2620 320 {lab=SPASS_N}
+C {lab_wire.sym} 2620 310 0 0 {name=l14 lab=SPASS_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 350 0 0 {name=MNSPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2620 380 2620 420 {lab=VSS}
+N 2620 270 2640 270 {lab=VSS}
+N 2620 350 2640 350 {lab=VSS}
+N 2640 270 2640 420 {lab=VSS}
+N 2580 100 2520 100 {lab=MASTER_B}
+N 2580 350 2520 350 {lab=MASTER_B}
+N 2520 100 2520 350 {lab=MASTER_B}
+N 2580 180 2540 180 {lab=CKB}
+N 2540 180 2540 480 {lab=CKB}
+N 2580 270 2560 270 {lab=CKD}
+N 2560 270 2560 520 {lab=CKD}
+N 2620 225 2920 225 {lab=SLAVE}
+C {lab_wire.sym} 2700 225 0 0 {name=l15 lab=SLAVE}
+N 2920 70 2920 40 {lab=VDDP}
+N 2920 100 2940 100 {lab=VDD}
+N 2920 180 2940 180 {lab=VDD}
+N 2940 180 2940 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MPSINV W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 350 0 0 {name=MNSINV W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=MPSHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2920 130 2920 150 {lab=SHOLD_P}
+C {lab_wire.sym} 2920 140 0 0 {name=l16 lab=SHOLD_P}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 180 0 0 {name=MPSHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2920 210 2920 240 {lab=SLAVE}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 270 0 0 {name=MNSHOLDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2920 300 2920 320 {lab=SHOLD_N}
+C {lab_wire.sym} 2920 310 0 0 {name=l17 lab=SHOLD_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 350 0 0 {name=MNSHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2920 380 2920 420 {lab=VSS}
+N 2920 270 2940 270 {lab=VSS}
+N 2920 350 2940 350 {lab=VSS}
+N 2940 270 2940 420 {lab=VSS}
+N 2880 100 2820 100 {lab=DL}
+N 2880 350 2820 350 {lab=DL}
+N 2820 100 2820 350 {lab=DL}
+N 2880 180 2840 180 {lab=CKD}
+N 2840 180 2840 520 {lab=CKD}
+N 2880 270 2860 270 {lab=CKB}
+N 2860 270 2860 480 {lab=CKB}
+N 2920 225 3180 225 {lab=SLAVE}
+T {drives the decoder or driver
+inputs and their wire} 3160 -70 0 0 0.2 0.2 {}
+N 3220 70 3220 40 {lab=VDDP}
+N 3220 100 3240 100 {lab=VDD}
+N 3240 100 3240 0 {lab=VDD}
+N 3220 130 3220 320 {lab=DL}
+N 3180 100 3180 350 {lab=SLAVE}
+N 3220 380 3220 420 {lab=VSS}
+N 3220 350 3240 350 {lab=VSS}
+N 3240 350 3240 420 {lab=VSS}
+N 3220 225 3480 225 {lab=DL}
+N 3260 225 3260 450 {lab=DL}
+N 3260 450 2820 450 {lab=DL}
+N 2820 450 2820 350 {lab=DL}
+N 3360 225 3360 -120 {lab=DL}
+N 3360 -120 3700 -120 {lab=DL}
+N 3520 70 3520 40 {lab=VDDP}
+N 3520 100 3540 100 {lab=VDD}
+N 3540 100 3540 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MPCOMP W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 3520 130 3520 320 {lab=DLB}
+N 3480 100 3480 350 {lab=DL}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 350 0 0 {name=MNCOMP W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 3520 380 3520 420 {lab=VSS}
+N 3520 350 3540 350 {lab=VSS}
+N 3540 350 3540 420 {lab=VSS}
+N 3520 225 3700 225 {lab=DLB}

@@ -4,29 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/mksch.py} 40 -80 0 0 0.4 0.4 {}
-C {iopin.sym} 40 40 0 0 {name=p1 lab=BL}
-C {ipin.sym} 40 80 0 0 {name=p2 lab=PCH_B}
-C {ipin.sym} 40 120 0 0 {name=p3 lab=SO}
-C {iopin.sym} 40 160 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 40 200 0 0 {name=p5 lab=VSS}
-T {precharge} 200 620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MPRE W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 670 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} 180 700 0 0 {name=l2 lab=PCH_B}
-C {lab_pin.sym} 220 730 0 1 {name=l3 lab=BL}
-C {lab_pin.sym} 220 700 0 1 {name=l4 lab=VDD}
-T {restores a fully discharged bitline within 1 ns at ss_hot} 260 690 0 0 0.2 0.2 {}
-T {keeper} 200 920 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MKEEP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 970 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 180 1000 0 0 {name=l6 lab=SO}
-C {lab_pin.sym} 220 1030 0 1 {name=l7 lab=KEEP}
-C {lab_pin.sym} 220 1000 0 1 {name=l8 lab=VDD}
-T {minimum, so that the sense output sees a small gate} 260 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MKEEPR W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 970 0 1 {name=l9 lab=KEEP}
-C {lab_pin.sym} 480 1000 0 0 {name=l10 lab=VSS}
-C {lab_pin.sym} 520 1030 0 1 {name=l11 lab=BL}
-C {lab_pin.sym} 520 1000 0 1 {name=l12 lab=VDD}
-T {always on and long, a few uA: well below the read current, well above 15 cells' leakage} 560 990 0 0 0.2 0.2 {}
+C {iopin.sym} 900 0 0 0 {name=p1 lab=BL}
+C {ipin.sym} 0 -340 0 0 {name=p2 lab=PCH_B}
+C {ipin.sym} 0 -240 0 0 {name=p3 lab=SO}
+C {iopin.sym} 0 -300 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 0 -150 0 1 {name=p5 lab=VSS}
+T {keeper} 180 -420 0 0 0.3 0.3 {}
+T {precharge} 680 -420 0 0 0.3 0.3 {}
+N 0 -300 840 -300 {lab=VDD}
+N 0 -240 180 -240 {lab=SO}
+N 220 -270 220 -300 {lab=VDD}
+N 220 -240 240 -240 {lab=VDD}
+N 240 -150 240 -300 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -240 0 0 {name=MPRE W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MKEEP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {minimum, so that the sense output
+sees a small gate} 280 -270 0 0 0.2 0.2 {}
+N 220 -210 220 -180 {lab=KEEP}
+C {lab_wire.sym} 220 -195 0 0 {name=l1 lab=KEEP}
+N 0 -150 180 -150 {lab=VSS}
+N 220 -150 240 -150 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MKEEPR W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {always on and long, a few uA: well below
+the read current, well above 15 cells'
+leakage} 280 -180 0 0 0.2 0.2 {}
+N 220 -120 220 0 {lab=BL}
+N 0 -340 620 -340 {lab=PCH_B}
+N 620 -340 620 -240 {lab=PCH_B}
+N 620 -240 680 -240 {lab=PCH_B}
+N 720 -270 720 -300 {lab=VDD}
+N 720 -240 740 -240 {lab=VDD}
+N 740 -240 740 -300 {lab=VDD}
+T {restores a fully discharged
+bitline within 1 ns at ss_hot} 760 -270 0 0 0.2 0.2 {}
+N 720 -210 720 0 {lab=BL}
+N 220 0 900 0 {lab=BL}

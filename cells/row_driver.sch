@@ -4,193 +4,268 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/mksch.py} 40 -80 0 0 0.4 0.4 {}
-C {ipin.sym} 40 40 0 0 {name=p1 lab=PA}
-C {ipin.sym} 40 80 0 0 {name=p2 lab=PB}
-C {ipin.sym} 40 120 0 0 {name=p3 lab=WLEN}
-C {ipin.sym} 40 160 0 0 {name=p4 lab=VGEN}
-C {ipin.sym} 40 200 0 0 {name=p5 lab=ISO}
-C {ipin.sym} 40 240 0 0 {name=p6 lab=ISO_B}
-C {opin.sym} 40 280 0 0 {name=p7 lab=WL}
-C {opin.sym} 40 320 0 0 {name=p8 lab=VGND}
-C {iopin.sym} 40 360 0 0 {name=p9 lab=VDDP}
-C {iopin.sym} 40 400 0 0 {name=p10 lab=VDD}
-C {iopin.sym} 40 440 0 0 {name=p11 lab=VSS}
-T {wordline gate and driver} 200 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 380 0 0 {name=MPWLE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 350 0 1 {name=l1 lab=VDDP}
-C {lab_pin.sym} 180 380 0 0 {name=l2 lab=WLEN}
-C {lab_pin.sym} 220 410 0 1 {name=l3 lab=WL_SEL_B}
-C {lab_pin.sym} 220 380 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 380 0 0 {name=MPWLA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 350 0 1 {name=l5 lab=VDDP}
-C {lab_pin.sym} 480 380 0 0 {name=l6 lab=PA}
-C {lab_pin.sym} 520 410 0 1 {name=l7 lab=WL_SEL_B}
-C {lab_pin.sym} 520 380 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 380 0 0 {name=MPWLB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 350 0 1 {name=l9 lab=VDDP}
-C {lab_pin.sym} 780 380 0 0 {name=l10 lab=PB}
-C {lab_pin.sym} 820 410 0 1 {name=l11 lab=WL_SEL_B}
-C {lab_pin.sym} 820 380 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MNWLE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 470 0 1 {name=l13 lab=WL_SEL_B}
-C {lab_pin.sym} 180 500 0 0 {name=l14 lab=WLEN}
-C {lab_pin.sym} 220 530 0 1 {name=l15 lab=WL_N1}
-C {lab_pin.sym} 220 500 0 1 {name=l16 lab=VSS}
-T {small, because each enable line carries the gates of all 16 rows} 260 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MNWLA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l17 lab=WL_N1}
-C {lab_pin.sym} 180 600 0 0 {name=l18 lab=PA}
-C {lab_pin.sym} 220 630 0 1 {name=l19 lab=WL_N2}
-C {lab_pin.sym} 220 600 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=MNWLB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 670 0 1 {name=l21 lab=WL_N2}
-C {lab_pin.sym} 180 700 0 0 {name=l22 lab=PB}
-C {lab_pin.sym} 220 730 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 220 700 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 380 0 0 {name=MPWLI W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 350 0 1 {name=l25 lab=VDDP}
-C {lab_pin.sym} 1080 380 0 0 {name=l26 lab=ISO_D}
-C {lab_pin.sym} 1120 410 0 1 {name=l27 lab=WL_PMID}
-C {lab_pin.sym} 1120 380 0 1 {name=l28 lab=VDD}
-T {series pair, four times the pull-down for a balanced select edge} 1160 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 480 0 0 {name=MPWLS W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 450 0 1 {name=l29 lab=WL_PMID}
-C {lab_pin.sym} 1080 480 0 0 {name=l30 lab=WL_SEL_B}
-C {lab_pin.sym} 1120 510 0 1 {name=l31 lab=WL_SEL}
-C {lab_pin.sym} 1120 480 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=MNWLS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 570 0 1 {name=l33 lab=WL_SEL}
-C {lab_pin.sym} 1080 600 0 0 {name=l34 lab=WL_SEL_B}
-C {lab_pin.sym} 1120 630 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1120 600 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 700 0 0 {name=MNWLI W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 670 0 1 {name=l37 lab=WL_SEL}
-C {lab_pin.sym} 1080 700 0 0 {name=l38 lab=ISO_D}
-C {lab_pin.sym} 1120 730 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1120 700 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 380 0 0 {name=MPWLD W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 350 0 1 {name=l41 lab=VDDP}
-C {lab_pin.sym} 1480 380 0 0 {name=l42 lab=WL_SEL}
-C {lab_pin.sym} 1520 410 0 1 {name=l43 lab=WL_DRV_B}
-C {lab_pin.sym} 1520 380 0 1 {name=l44 lab=VDD}
-T {fanout near 2.6 into the WL driver} 1560 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MNWLD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l45 lab=WL_DRV_B}
-C {lab_pin.sym} 1480 500 0 0 {name=l46 lab=WL_SEL}
-C {lab_pin.sym} 1520 530 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1520 500 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 380 0 0 {name=MPWLO W=4.5 L=0.15 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 350 0 1 {name=l49 lab=VDDP}
-C {lab_pin.sym} 1880 380 0 0 {name=l50 lab=WL_DRV_B}
-C {lab_pin.sym} 1920 410 0 1 {name=l51 lab=WL}
-C {lab_pin.sym} 1920 380 0 1 {name=l52 lab=VDD}
-T {charges 16 cell gates and 13 fF of wire within the WL budget} 1960 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MNWLO W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 1 {name=l53 lab=WL}
-C {lab_pin.sym} 1880 500 0 0 {name=l54 lab=WL_DRV_B}
-C {lab_pin.sym} 1920 530 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 1920 500 0 1 {name=l56 lab=VSS}
-T {virtual ground gate and driver} 200 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 980 0 0 {name=MPVGE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 950 0 1 {name=l57 lab=VDDP}
-C {lab_pin.sym} 180 980 0 0 {name=l58 lab=VGEN}
-C {lab_pin.sym} 220 1010 0 1 {name=l59 lab=VG_SEL_B}
-C {lab_pin.sym} 220 980 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 980 0 0 {name=MPVGA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 950 0 1 {name=l61 lab=VDDP}
-C {lab_pin.sym} 480 980 0 0 {name=l62 lab=PA}
-C {lab_pin.sym} 520 1010 0 1 {name=l63 lab=VG_SEL_B}
-C {lab_pin.sym} 520 980 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 980 0 0 {name=MPVGB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 950 0 1 {name=l65 lab=VDDP}
-C {lab_pin.sym} 780 980 0 0 {name=l66 lab=PB}
-C {lab_pin.sym} 820 1010 0 1 {name=l67 lab=VG_SEL_B}
-C {lab_pin.sym} 820 980 0 1 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MNVGE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1070 0 1 {name=l69 lab=VG_SEL_B}
-C {lab_pin.sym} 180 1100 0 0 {name=l70 lab=VGEN}
-C {lab_pin.sym} 220 1130 0 1 {name=l71 lab=VG_N1}
-C {lab_pin.sym} 220 1100 0 1 {name=l72 lab=VSS}
-T {small, because each enable line carries the gates of all 16 rows} 260 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MNVGA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l73 lab=VG_N1}
-C {lab_pin.sym} 180 1200 0 0 {name=l74 lab=PA}
-C {lab_pin.sym} 220 1230 0 1 {name=l75 lab=VG_N2}
-C {lab_pin.sym} 220 1200 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1300 0 0 {name=MNVGB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 1 {name=l77 lab=VG_N2}
-C {lab_pin.sym} 180 1300 0 0 {name=l78 lab=PB}
-C {lab_pin.sym} 220 1330 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 220 1300 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 980 0 0 {name=MPVGI W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 950 0 1 {name=l81 lab=VDDP}
-C {lab_pin.sym} 1080 980 0 0 {name=l82 lab=ISO}
-C {lab_pin.sym} 1120 1010 0 1 {name=l83 lab=VG_PMID}
-C {lab_pin.sym} 1120 980 0 1 {name=l84 lab=VDD}
-T {series pair, since the rising select only starts the VGND pulse} 1160 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1080 0 0 {name=MPVGS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1050 0 1 {name=l85 lab=VG_PMID}
-C {lab_pin.sym} 1080 1080 0 0 {name=l86 lab=VG_SEL_B}
-C {lab_pin.sym} 1120 1110 0 1 {name=l87 lab=VG_SEL}
-C {lab_pin.sym} 1120 1080 0 1 {name=l88 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=MNVGS W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l89 lab=VG_SEL}
-C {lab_pin.sym} 1080 1200 0 0 {name=l90 lab=VG_SEL_B}
-C {lab_pin.sym} 1120 1230 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 1120 1200 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MNVGI W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1270 0 1 {name=l93 lab=VG_SEL}
-C {lab_pin.sym} 1080 1300 0 0 {name=l94 lab=ISO}
-C {lab_pin.sym} 1120 1330 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1120 1300 0 1 {name=l96 lab=VSS}
-T {pulls the select down fast when ISO rises, so that VGND falls before WL} 1160 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 980 0 0 {name=MPVGD W=12 L=0.15 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 950 0 1 {name=l97 lab=VDDP}
-C {lab_pin.sym} 1480 980 0 0 {name=l98 lab=VG_SEL}
-C {lab_pin.sym} 1520 1010 0 1 {name=l99 lab=VG_DRV_B}
-C {lab_pin.sym} 1520 980 0 1 {name=l100 lab=VDD}
-T {fanout near 4 into the 70 um driver, wide for the VGND fall at slow PMOS} 1560 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1100 0 0 {name=MNVGD W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 1070 0 1 {name=l101 lab=VG_DRV_B}
-C {lab_pin.sym} 1480 1100 0 0 {name=l102 lab=VG_SEL}
-C {lab_pin.sym} 1520 1130 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1520 1100 0 1 {name=l104 lab=VSS}
-T {VGND rises through this device and the driver PMOS} 1560 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 980 0 0 {name=MPVGO W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 950 0 1 {name=l105 lab=VDDP}
-C {lab_pin.sym} 1880 980 0 0 {name=l106 lab=VG_DRV_B}
-C {lab_pin.sym} 1920 1010 0 1 {name=l107 lab=VGND}
-C {lab_pin.sym} 1920 980 0 1 {name=l108 lab=VDD}
-T {16 write-0 cells draw about 0.8 mA, and the far VGND must stay within 150 mV of VDDP} 1960 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1100 0 0 {name=MNVGO W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 1070 0 1 {name=l109 lab=VGND}
-C {lab_pin.sym} 1880 1100 0 0 {name=l110 lab=VG_DRV_B}
-C {lab_pin.sym} 1920 1130 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1920 1100 0 1 {name=l112 lab=VSS}
-T {1 mA of all-zero read current must lift the far VGND by under 30 mV at ff_hot, wire included} 1960 1090 0 0 0.2 0.2 {}
-T {isolation delay on VDD} 200 1500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 1580 0 0 {name=MPISO W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 220 1550 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 180 1580 0 0 {name=l114 lab=ISO_B}
-C {lab_pin.sym} 220 1610 0 1 {name=l115 lab=ISO_D}
-C {lab_pin.sym} 220 1580 0 1 {name=l116 lab=VDD}
-T {slow on purpose, so that the WL gate and clamp act after those of VGND when ISO rises} 260 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1700 0 0 {name=MNISO W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1670 0 1 {name=l117 lab=ISO_D}
-C {lab_pin.sym} 180 1700 0 0 {name=l118 lab=ISO_B}
-C {lab_pin.sym} 220 1730 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 220 1700 0 1 {name=l120 lab=VSS}
-T {long for sleep leakage} 260 1690 0 0 0.2 0.2 {}
-T {clamps} 1100 1500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1580 0 0 {name=MCVG W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1550 0 1 {name=l121 lab=VGND}
-C {lab_pin.sym} 1080 1580 0 0 {name=l122 lab=ISO}
-C {lab_pin.sym} 1120 1610 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1120 1580 0 1 {name=l124 lab=VSS}
-T {wide to hold VGND under 50 mV at wake, while the driver PMOS is partly on as VDDP ramps} 1160 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=MCWL W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 1670 0 1 {name=l125 lab=WL}
-C {lab_pin.sym} 1080 1700 0 0 {name=l126 lab=ISO_D}
-C {lab_pin.sym} 1120 1730 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1120 1700 0 1 {name=l128 lab=VSS}
+C {ipin.sym} 0 480 0 0 {name=p1 lab=PA}
+C {ipin.sym} 0 520 0 0 {name=p2 lab=PB}
+C {ipin.sym} 0 560 0 0 {name=p3 lab=WLEN}
+C {ipin.sym} 0 600 0 0 {name=p4 lab=VGEN}
+C {ipin.sym} 0 640 0 0 {name=p5 lab=ISO}
+C {ipin.sym} 0 680 0 0 {name=p6 lab=ISO_B}
+C {opin.sym} 4400 -240 0 0 {name=p7 lab=WL}
+C {opin.sym} 4400 -200 0 0 {name=p8 lab=VGND}
+C {iopin.sym} 0 40 0 1 {name=p9 lab=VDDP}
+C {iopin.sym} 0 0 0 1 {name=p10 lab=VDD}
+C {iopin.sym} 0 420 0 1 {name=p11 lab=VSS}
+T {wordline gate, driver and clamp} 100 -320 0 0 0.3 0.3 {}
+T {virtual ground gate, driver and clamp} 2100 -320 0 0 0.3 0.3 {}
+T {isolation delay on VDD} 4100 -320 0 0 0.3 0.3 {}
+N 0 0 4240 0 {lab=VDD}
+N 0 40 3480 40 {lab=VDDP}
+N 0 420 4240 420 {lab=VSS}
+N 0 480 2320 480 {lab=PA}
+N 0 520 2480 520 {lab=PB}
+N 0 560 120 560 {lab=WLEN}
+N 0 600 2120 600 {lab=VGEN}
+N 0 640 3720 640 {lab=ISO}
+N 0 680 4180 680 {lab=ISO_B}
+N 680 720 4280 720 {lab=ISO_D}
+C {lab_wire.sym} 1000 720 0 0 {name=l1 lab=ISO_D}
+N 220 70 220 40 {lab=VDDP}
+N 220 100 240 100 {lab=VDD}
+N 240 100 240 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPWLE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 380 70 380 40 {lab=VDDP}
+N 380 100 400 100 {lab=VDD}
+N 400 100 400 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 360 100 0 0 {name=MPWLA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 540 70 540 40 {lab=VDDP}
+N 540 100 560 100 {lab=VDD}
+N 560 100 560 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 100 0 0 {name=MPWLB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 220 150 540 150 {lab=WL_SEL_B}
+N 220 130 220 170 {lab=WL_SEL_B}
+N 380 130 380 150 {lab=WL_SEL_B}
+N 540 130 540 225 {lab=WL_SEL_B}
+N 540 225 700 225 {lab=WL_SEL_B}
+C {lab_wire.sym} 600 225 0 0 {name=l2 lab=WL_SEL_B}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MNWLE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small, because each enable line
+carries the gates of all 16 rows} 100 770 0 0 0.2 0.2 {}
+N 220 230 220 240 {lab=WL_N1}
+C {lab_wire.sym} 220 235 0 0 {name=l3 lab=WL_N1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 270 0 0 {name=MNWLA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 300 220 320 {lab=WL_N2}
+C {lab_wire.sym} 220 310 0 0 {name=l4 lab=WL_N2}
+C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=MNWLB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 220 380 220 420 {lab=VSS}
+N 220 200 240 200 {lab=VSS}
+N 220 270 240 270 {lab=VSS}
+N 220 350 240 350 {lab=VSS}
+N 240 200 240 420 {lab=VSS}
+N 180 100 120 100 {lab=WLEN}
+N 180 200 120 200 {lab=WLEN}
+N 120 100 120 560 {lab=WLEN}
+N 180 270 140 270 {lab=PA}
+N 140 270 140 480 {lab=PA}
+N 340 100 320 100 {lab=PA}
+N 320 100 320 480 {lab=PA}
+N 180 350 160 350 {lab=PB}
+N 160 350 160 520 {lab=PB}
+N 500 100 480 100 {lab=PB}
+N 480 100 480 520 {lab=PB}
+N 780 70 780 40 {lab=VDDP}
+N 780 100 800 100 {lab=VDD}
+N 780 180 800 180 {lab=VDD}
+N 800 180 800 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 760 100 0 0 {name=MPWLI W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pair, four times the pull-down
+for a balanced select edge} 700 -140 0 0 0.2 0.2 {}
+N 780 130 780 150 {lab=WL_PMID}
+C {lab_wire.sym} 780 140 0 0 {name=l5 lab=WL_PMID}
+C {sky130_fd_pr/pfet_01v8.sym} 760 180 0 0 {name=MPWLS W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 780 210 780 320 {lab=WL_SEL}
+N 780 260 1140 260 {lab=WL_SEL}
+N 940 260 940 320 {lab=WL_SEL}
+C {lab_wire.sym} 1040 260 0 0 {name=l6 lab=WL_SEL}
+C {sky130_fd_pr/nfet_01v8.sym} 760 350 0 0 {name=MNWLS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 920 350 0 0 {name=MNWLI W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 780 380 780 420 {lab=VSS}
+N 940 380 940 420 {lab=VSS}
+N 780 350 800 350 {lab=VSS}
+N 800 350 800 420 {lab=VSS}
+N 940 350 960 350 {lab=VSS}
+N 960 350 960 420 {lab=VSS}
+N 740 180 700 180 {lab=WL_SEL_B}
+N 740 350 700 350 {lab=WL_SEL_B}
+N 700 180 700 350 {lab=WL_SEL_B}
+N 740 100 680 100 {lab=ISO_D}
+N 680 100 680 720 {lab=ISO_D}
+N 900 350 880 350 {lab=ISO_D}
+N 880 350 880 720 {lab=ISO_D}
+N 1180 70 1180 40 {lab=VDDP}
+N 1180 100 1200 100 {lab=VDD}
+N 1200 100 1200 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 100 0 0 {name=MPWLD W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout near 2.6
+into the WL driver} 1100 -140 0 0 0.2 0.2 {}
+N 1180 130 1180 320 {lab=WL_DRV_B}
+N 1140 100 1140 350 {lab=WL_SEL}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 350 0 0 {name=MNWLD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1180 380 1180 420 {lab=VSS}
+N 1180 350 1200 350 {lab=VSS}
+N 1200 350 1200 420 {lab=VSS}
+N 1180 225 1440 225 {lab=WL_DRV_B}
+C {lab_wire.sym} 1280 225 0 0 {name=l7 lab=WL_DRV_B}
+N 1480 70 1480 40 {lab=VDDP}
+N 1480 100 1500 100 {lab=VDD}
+N 1500 100 1500 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 0 {name=MPWLO W=4.5 L=0.15 nf=1 mult=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {charges 16 cell gates and 13 fF of
+wire within the WL budget} 1400 -140 0 0 0.2 0.2 {}
+N 1480 130 1480 320 {lab=WL}
+N 1440 100 1440 350 {lab=WL_DRV_B}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 350 0 0 {name=MNWLO W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1480 380 1480 420 {lab=VSS}
+N 1480 350 1500 350 {lab=VSS}
+N 1500 350 1500 420 {lab=VSS}
+N 1480 225 1860 225 {lab=WL}
+N 1780 225 1780 320 {lab=WL}
+N 1780 380 1780 420 {lab=VSS}
+N 1780 350 1800 350 {lab=VSS}
+N 1800 350 1800 420 {lab=VSS}
+N 1740 350 1720 350 {lab=ISO_D}
+N 1720 350 1720 720 {lab=ISO_D}
+N 1860 225 1860 -240 {lab=WL}
+N 1860 -240 4400 -240 {lab=WL}
+N 2220 70 2220 40 {lab=VDDP}
+N 2220 100 2240 100 {lab=VDD}
+N 2240 100 2240 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPVGE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2380 70 2380 40 {lab=VDDP}
+N 2380 100 2400 100 {lab=VDD}
+N 2400 100 2400 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2360 100 0 0 {name=MPVGA W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2540 70 2540 40 {lab=VDDP}
+N 2540 100 2560 100 {lab=VDD}
+N 2560 100 2560 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 100 0 0 {name=MPVGB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2220 150 2540 150 {lab=VG_SEL_B}
+N 2220 130 2220 170 {lab=VG_SEL_B}
+N 2380 130 2380 150 {lab=VG_SEL_B}
+N 2540 130 2540 225 {lab=VG_SEL_B}
+N 2540 225 2700 225 {lab=VG_SEL_B}
+C {lab_wire.sym} 2600 225 0 0 {name=l8 lab=VG_SEL_B}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=MNVGE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {small, because each enable line
+carries the gates of all 16 rows} 2100 770 0 0 0.2 0.2 {}
+N 2220 230 2220 240 {lab=VG_N1}
+C {lab_wire.sym} 2220 235 0 0 {name=l9 lab=VG_N1}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 270 0 0 {name=MNVGA W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2220 300 2220 320 {lab=VG_N2}
+C {lab_wire.sym} 2220 310 0 0 {name=l10 lab=VG_N2}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MNVGB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 2220 380 2220 420 {lab=VSS}
+N 2220 200 2240 200 {lab=VSS}
+N 2220 270 2240 270 {lab=VSS}
+N 2220 350 2240 350 {lab=VSS}
+N 2240 200 2240 420 {lab=VSS}
+N 2180 100 2120 100 {lab=VGEN}
+N 2180 200 2120 200 {lab=VGEN}
+N 2120 100 2120 600 {lab=VGEN}
+N 2180 270 2140 270 {lab=PA}
+N 2140 270 2140 480 {lab=PA}
+N 2340 100 2320 100 {lab=PA}
+N 2320 100 2320 480 {lab=PA}
+N 2180 350 2160 350 {lab=PB}
+N 2160 350 2160 520 {lab=PB}
+N 2500 100 2480 100 {lab=PB}
+N 2480 100 2480 520 {lab=PB}
+N 2780 70 2780 40 {lab=VDDP}
+N 2780 100 2800 100 {lab=VDD}
+N 2780 180 2800 180 {lab=VDD}
+N 2800 180 2800 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 100 0 0 {name=MPVGI W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pair, since the rising select
+only starts the VGND pulse} 2700 -140 0 0 0.2 0.2 {}
+N 2780 130 2780 150 {lab=VG_PMID}
+C {lab_wire.sym} 2780 140 0 0 {name=l11 lab=VG_PMID}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 180 0 0 {name=MPVGS W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 2780 210 2780 320 {lab=VG_SEL}
+N 2780 260 3140 260 {lab=VG_SEL}
+N 2940 260 2940 320 {lab=VG_SEL}
+C {lab_wire.sym} 3040 260 0 0 {name=l12 lab=VG_SEL}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 350 0 0 {name=MNVGS W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 350 0 0 {name=MNVGI W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pulls the select down fast when ISO
+rises, so that VGND falls before WL} 2800 770 0 0 0.2 0.2 {}
+N 2780 380 2780 420 {lab=VSS}
+N 2940 380 2940 420 {lab=VSS}
+N 2780 350 2800 350 {lab=VSS}
+N 2800 350 2800 420 {lab=VSS}
+N 2940 350 2960 350 {lab=VSS}
+N 2960 350 2960 420 {lab=VSS}
+N 2740 180 2700 180 {lab=VG_SEL_B}
+N 2740 350 2700 350 {lab=VG_SEL_B}
+N 2700 180 2700 350 {lab=VG_SEL_B}
+N 2740 100 2680 100 {lab=ISO}
+N 2680 100 2680 640 {lab=ISO}
+N 2900 350 2880 350 {lab=ISO}
+N 2880 350 2880 640 {lab=ISO}
+N 3180 70 3180 40 {lab=VDDP}
+N 3180 100 3200 100 {lab=VDD}
+N 3200 100 3200 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 100 0 0 {name=MPVGD W=12 L=0.15 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout near 4 into the 70 um driver,
+wide for the VGND fall at slow PMOS} 3100 -140 0 0 0.2 0.2 {}
+N 3180 130 3180 320 {lab=VG_DRV_B}
+N 3140 100 3140 350 {lab=VG_SEL}
+C {sky130_fd_pr/nfet_01v8.sym} 3160 350 0 0 {name=MNVGD W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {VGND rises through this device
+and the driver PMOS} 3100 850 0 0 0.2 0.2 {}
+N 3180 380 3180 420 {lab=VSS}
+N 3180 350 3200 350 {lab=VSS}
+N 3200 350 3200 420 {lab=VSS}
+N 3180 225 3440 225 {lab=VG_DRV_B}
+C {lab_wire.sym} 3280 225 0 0 {name=l13 lab=VG_DRV_B}
+N 3480 70 3480 40 {lab=VDDP}
+N 3480 100 3500 100 {lab=VDD}
+N 3500 100 3500 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3460 100 0 0 {name=MPVGO W=30 L=0.15 nf=1 mult=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16 write-0 cells draw about 0.8 mA, and the
+far VGND must stay within 150 mV of VDDP} 3400 -60 0 0 0.2 0.2 {}
+N 3480 130 3480 320 {lab=VGND}
+N 3440 100 3440 350 {lab=VG_DRV_B}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 350 0 0 {name=MNVGO W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 mA of all-zero read current must lift the far
+VGND by under 30 mV at ff_hot, wire included} 3400 930 0 0 0.2 0.2 {}
+N 3480 380 3480 420 {lab=VSS}
+N 3480 350 3500 350 {lab=VSS}
+N 3500 350 3500 420 {lab=VSS}
+N 3480 225 3860 225 {lab=VGND}
+N 3780 225 3780 320 {lab=VGND}
+T {wide to hold VGND under 50 mV at wake, while
+the driver PMOS is partly on as VDDP ramps} 3700 1010 0 0 0.2 0.2 {}
+N 3780 380 3780 420 {lab=VSS}
+N 3780 350 3800 350 {lab=VSS}
+N 3800 350 3800 420 {lab=VSS}
+N 3740 350 3720 350 {lab=ISO}
+N 3720 350 3720 640 {lab=ISO}
+N 3860 225 3860 -200 {lab=VGND}
+N 3860 -200 4400 -200 {lab=VGND}
+N 4220 70 4220 0 {lab=VDD}
+N 4220 100 4240 100 {lab=VDD}
+N 4240 100 4240 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4200 100 0 0 {name=MPISO W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {slow on purpose, so that the WL gate and clamp
+act after those of VGND when ISO rises} 4100 -140 0 0 0.2 0.2 {}
+N 4220 130 4220 320 {lab=ISO_D}
+N 4180 100 4180 350 {lab=ISO_B}
+N 4180 350 4180 680 {lab=ISO_B}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 350 0 0 {name=MNISO W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 350 0 0 {name=MCVG W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 350 0 0 {name=MCWL W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {long for sleep leakage} 4140 770 0 0 0.2 0.2 {}
+N 4220 380 4220 420 {lab=VSS}
+N 4220 350 4240 350 {lab=VSS}
+N 4240 350 4240 420 {lab=VSS}
+N 4220 225 4280 225 {lab=ISO_D}
+N 4280 225 4280 720 {lab=ISO_D}

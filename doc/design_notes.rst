@@ -198,6 +198,44 @@ reltol=2e-3 moved the march's figures
    analysis, against 21.8 at the default, and was stopped. The benches keep the default tolerance and
    method.
 
+The truncation tolerance moves the order figures by up to 0.25 ns
+   Three runs of the march at tt and 1.8 V on one snapshot of the design (the benches of d036ae4, the
+   column extracted) differed only in ``trtol``:
+
+   ===============================  ==========  ===========  ===========  ===========================
+   figure                           trtol=3     default (7)  trtol=10     trtol=10 and ``bypass=1``
+   ===============================  ==========  ===========  ===========  ===========================
+   analysis CPU                     1,615 s     1,054 s      809 s        726 s
+   bit errors                       0           0            0            0
+   WDEN after PCH_B rise            0.259 ns    0.354 ns     0.307 ns     0.307 ns
+   PCH_B after WDEN fall            0.142 ns    0.125 ns     0.150 ns     0.162 ns
+   WL after VGND fall               2.113 ns    2.365 ns     2.022 ns     2.049 ns
+   precharge after SAE              0.748 ns    0.845 ns     0.712 ns     0.656 ns
+   precharge after WL               0.514 ns    0.710 ns     0.482 ns     0.490 ns
+   cycle end                        7.28 ns     7.43 ns      7.63 ns      7.47 ns
+   write-0 window                   3.38 ns     3.53 ns      3.31 ns      3.35 ns
+   write-1 window                   1.62 ns     1.60 ns      1.73 ns      1.73 ns
+   write-0 bitline                  34.8 mV     34.7 mV      27.7 mV      28.7 mV
+   ===============================  ==========  ===========  ===========  ===========================
+
+   A looser tolerance would save a quarter to a third of the CPU, but it moves the figures, so the benches
+   keep the default. The default itself is not converged on these figures: a tighter tolerance moves the
+   order separations by as much as the looser one, so each is known to about 0.25 ns. The bit errors,
+   the write windows and the bitline peak agree within a few percent between trtol=3 and the default.
+
+The CI run's ngspice CPU is over its 150-minute budget
+   The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis. Four attempts
+   are recorded. The bench flops, 15 wake cycles and two start-up cycles a bench went first. reltol=2e-3
+   and Gear's method were refused, and so were a looser truncation tolerance and device bypass (both
+   above). Each whole-macro run now ends on the edge that captures its last read, and the wake bench lost
+   an idle edge (march 1,420 to 1,370 ns, access 300 to 270 ns, power 440 to 410 ns, wake 1,240 to
+   1,190 ns), which saves about 4%. The rows need about 800 whole-macro cycles (the march's 69 edges at
+   six runs, the wake's 60 at five, the access bench's 14 at five, the power bench's 21). A cycle takes
+   about 130 time points at 5.6 Newton iterations each, and each iteration loads 3,712 kit device
+   instances in about 14.6 ms, because every instance carries its own copies of the kit's binned model
+   cards (2.9 GB a run). That is 11 to 15 s a cycle, while the budget leaves about 115 minutes, some 500
+   cycles, for the whole-macro runs after the short benches.
+
 The sleep figures were taken while VDDP was still rising
    Started from 0 V, VDDP rises by the header's leakage against the periphery's over about a hundred
    microseconds, to 0.16 V at tt and 0.58 V at ss_hot, and the first cut read 3.7 mV after 200 ns. The

@@ -224,8 +224,9 @@ The truncation tolerance moves the order figures by up to 0.25 ns
    the write windows and the bitline peak agree within a few percent between trtol=3 and the default.
 
 The CI run's ngspice CPU is over its 150-minute budget
-   The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis. Four attempts
-   are recorded. The bench flops, 15 wake cycles and two start-up cycles a bench went first. reltol=2e-3
+   The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis, and that of
+   commit 3965f52, with the changes below and the model bench in, took 212.2. Four attempts are
+   recorded. The bench flops, 15 wake cycles and two start-up cycles a bench went first. reltol=2e-3
    and Gear's method were refused, and so were a looser truncation tolerance and device bypass (both
    above). Each whole-macro run now ends on the edge that captures its last read, and the wake bench lost
    an idle edge (march 1,420 to 1,370 ns, access 300 to 270 ns, power 440 to 410 ns, wake 1,240 to

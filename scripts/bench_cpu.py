@@ -17,14 +17,16 @@ def analysis_seconds(log):
 
 
 def table(folder):
-    """Every ngspice run under folder (a run folder with a deck), with its analysis time or None."""
+    """Every ngspice run under folder (a log beside its deck of the same name), with its analysis time or None."""
     rows = []
-    for log in sorted(folder.glob("**/run.log")):
-        if not (log.parent / "run.sp").exists():
+    for log in sorted(folder.glob("**/*.log")):
+        if not log.with_suffix(".sp").exists():
             continue
         run = log.parent.relative_to(folder)
+        if log.name != "run.log":
+            run = run / log.stem
         rows.append((str(run), analysis_seconds(log)))
-    return rows
+    return sorted(rows)
 
 
 def main(argv=None):

@@ -63,3 +63,13 @@ def test_folders_add_up(tmp_path, capsys):
 def test_one_missing_folder_fails(tmp_path):
     write_run(tmp_path / "liven_bank", "spec/march/tt", "Total analysis time (seconds) = 120\n")
     assert bench_cpu.main([str(tmp_path / "liven_bank"), str(tmp_path / "column")]) == 1
+
+
+def test_decks_of_a_command_bench_count(tmp_path):
+    run = tmp_path / "spec/model/tt"
+    run.mkdir(parents=True)
+    for name, seconds in (("path", 8.5), ("access", 13.5)):
+        (run / f"{name}.sp").write_text("deck\n")
+        (run / f"{name}.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+    (run / "command.log").write_text("access_error_pct = 3.2\n")
+    assert bench_cpu.table(tmp_path) == [("spec/model/tt/access", 13.5), ("spec/model/tt/path", 8.5)]

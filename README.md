@@ -38,11 +38,12 @@ columns. The other blocks are simulated from their schematics with estimated wir
 ## Results
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit 851fa97, whose design and benches this
-version keeps, read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read simulate the drawn column as its
-capacitance extraction in every column (marked extracted); the other blocks, and the bitcell, row decoder
-and hold benches, are schematics with estimated wire loads. The sequencer figures come from an Icarus
-simulation of the RTL.
+configurations that `.ci/run` made on a clean clone of commit 3965f52 (Fri Dec 25 18:31 to 19:19 UTC
+2026), read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read
+simulate the drawn column as its capacitance extraction in every column (marked extracted); the other
+blocks, and the bitcell, row decoder and hold benches, are schematics with estimated wire loads. The
+model bench simulates the extracted column's read path beside its own block runs. The sequencer figures
+come from an Icarus simulation of the RTL and from the stock OpenROAD flow.
 
 | figure | tt | worst corner | limit | netlist | bench |
 |---|---|---|---|---|---|
@@ -70,11 +71,26 @@ simulation of the RTL.
 | VGND drop of a row written all 0 | 46.2 mV | 109.2 mV at sf_cold | 150 mV | schematic | row_decoder |
 | input delay less CLKP insertion delay, both edges | 0.75 ns | 0.63 ns at ff_hot | above 0 | schematic | hold |
 | sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | RTL | sequencer_sim |
+| model read access against the simulated column | 3.17% | 3.72% at sf_cold | 15% | model and extracted | model |
+| sequencer routed: violations, worst setup and hold slack, slow and fast corners, 5% derate | 0, 12.972 ns, 0.152 ns | | 0, 0 ns, 0 ns | routed | sequencer_flow |
+| 256 kit dfxtp_1 flops holding data, CLK at 50 MHz | 175.2 uA | 222.1 uA at ff_hot | | schematic | flops |
+| the same flops, CLK stopped | 0.0022 uA | 0.60 uA at ff_hot | | schematic | flops |
 
 The power bench gives each block's share at tt: columns 116.6 uW, timing block (with the input latches'
 clock buffer) 98.9 uW, row decoder and power switch together 75.9 uW, input latches 63.7 uW, sequencer
-8.1 uW. The whole run's ngspice analysis took 247 CPU-minutes in that run (228 in an earlier clean-clone
-run of the same benches, with equal figures), against a budget of 150.
+8.1 uW. The run's ngspice analysis took 210.1 CPU-minutes by the table that `.ci/run` printed, which
+left out the model bench's own decks; counted with them, by the table script as it now stands on the
+same run folders, it is 212.2 CPU-minutes, against a budget of 150.
+
+In power-down with CLK running, the macro draws 1.4 to 4.8 uA, well under the 150 to 222 uA of the 256
+kit flops that it replaces clocked at 50 MHz. With their clock stopped, those flops leak only 0.0006 to
+0.6 uA in the kit's netlists, which carry no junction areas. The macro with CLK stopped has not been
+simulated.
+
+The model's access time over the whole supply and temperature range at tt is in `doc/model_sweep.csv`
+and `doc/model_access.png`. Both come from the model bench run at five supplies and five temperatures,
+the command of `make model-sweep`, on the working tree that became commit 22ed346, and every figure in
+them is from the model, with the extracted column's simulated access beside it in the table.
 
 Every row and part not met or not built yet is listed in `signoff/pending`, with its reason. The
 configuration of the macro ends SIGNOFF OPEN; that of the column lists its two read rows as open,
@@ -119,9 +135,9 @@ in its own cycle.
 ## Set-up and use
 
 The project needs the tools of this machine's image: ngspice 45, xschem, Yosys, Icarus Verilog, Magic,
-Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is
-listed in `signoff/pending`.
+Netgen, KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Build everything and run the checkerboard march of the whole macro at tt:
 
@@ -143,9 +159,11 @@ Debian packages that the build uses and then calls `make test`.
 | spice/ | `column.spice`; `row_decoder.spice` and `liven_bank.spice` are typed out by `scripts/gen_row_decoder.py` and `scripts/gen_top.py` |
 | rtl/ | the sequencer, its synthesis script and its self-checking testbench |
 | benches/ | ngspice decks; the whole-macro decks are typed out by `scripts/gen_benches.py` |
-| scripts/ | generators, netlisting and post-processing |
+| scripts/ | generators, netlisting, bench drivers, post-processing and the datasheet's plots |
+| model/ | the access and bit-failure model and its sweep over supply and temperature |
+| flow/ | the sequencer's run through the stock OpenROAD flow on sky130hd (`make flow`) |
 | layout/ | the Magic script of the column and of each leaf in it, run by `make layout` |
 | signoff/ | the configurations of the macro and of the column, the locked limits and the pending list |
 | crossings/ | the configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
-| doc/ | design review, design notes, the record of the crossings and the column's picture |
+| doc/ | design review, design notes, the record of the crossings, the column's picture and the model's sweep |
 | tests/ | unit tests of the project's own scripts and measurements; `tests/faults/` holds the planted faults |

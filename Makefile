@@ -115,3 +115,8 @@ model-sweep: all
 .PHONY: plots
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/liven_bank build/signoff/column --out doc/plots --limits signoff/liven_bank.limits.toml
+
+# datasheet table from the last signoff run of both configurations
+.PHONY: datasheet
+datasheet: plots
+	$(PYTHON) scripts/datasheet_table.py build/signoff/liven_bank build/signoff/column --out doc/datasheet_rows.rst

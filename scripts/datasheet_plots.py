@@ -125,14 +125,18 @@ def figure(figures, name, path):
 
 
 # limits and corners
-def read_limits(path):
+def load_toml(path):
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise DataError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    limits = load_toml(path)
     if not limits.get("corner"):
         raise DataError(f"{path}: no [[corner]]")
     return limits

@@ -165,5 +165,5 @@ Debian packages that the build uses and then calls `make test`.
 | layout/ | the Magic script of the column and of each leaf in it, run by `make layout` |
 | signoff/ | the configurations of the macro and of the column, the locked limits and the pending list |
 | crossings/ | the configuration of the runs at the crossings of the specification's ranges (`make crossings`, outside CI) |
-| doc/ | design review, design notes, the record of the crossings, the column's picture and the model's sweep |
+| doc/ | the datasheet with its table and curves (`make datasheet`), design review, design notes, the record of the crossings, the column's picture and the model's sweep |
 | tests/ | unit tests of the project's own scripts and measurements; `tests/faults/` holds the planted faults |

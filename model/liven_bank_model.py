@@ -70,9 +70,12 @@ def bitline_time(capacitance, swing, current):
     return capacitance * swing / current
 
 
+def bitline_development(blocks):
+    return bitline_time(bitline_capacitance(blocks), sense_swing(blocks), blocks.read_current_a)
+
+
 def access_time(blocks):
-    bitline = bitline_time(bitline_capacitance(blocks), sense_swing(blocks), blocks.read_current_a)
-    return clock_path(blocks) + blocks.wordline_s + bitline + blocks.sense_s + blocks.output_s
+    return clock_path(blocks) + blocks.wordline_s + bitline_development(blocks) + blocks.sense_s + blocks.output_s
 
 
 def agreement_pct(model, simulated):

@@ -19,7 +19,7 @@ def analysis_seconds(log):
 def table(folder):
     """Every ngspice run under folder (a log beside its deck of the same name), with its analysis time or None."""
     rows = []
-    for log in sorted(folder.glob("**/*.log")):
+    for log in folder.glob("**/*.log"):
         if not log.with_suffix(".sp").exists():
             continue
         run = log.parent.relative_to(folder)

@@ -279,11 +279,10 @@ def simulate(work, header, netlist):
 def report(blocks, simulated, nominal, samples):
     access = model.access_time(blocks)
     capacitance = model.bitline_capacitance(blocks)
-    bitline = model.bitline_time(capacitance, model.sense_swing(blocks), blocks.read_current_a)
     lines = [
         ("clock_path_ns", model.clock_path(blocks) * 1e9),
         ("wordline_ns", blocks.wordline_s * 1e9),
-        ("bitline_ns", bitline * 1e9),
+        ("bitline_ns", model.bitline_development(blocks) * 1e9),
         ("sense_ns", blocks.sense_s * 1e9),
         ("output_ns", blocks.output_s * 1e9),
         ("bitline_wire_ff", blocks.bitline_wire_f * 1e15),

@@ -225,8 +225,8 @@ The truncation tolerance moves the order figures by up to 0.25 ns
 
 The CI run's ngspice CPU is over its 150-minute budget
    The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis, and that of
-   commit 3965f52, with the changes below and the model bench in, took 212.2. Four attempts are
-   recorded. The bench flops, 15 wake cycles and two start-up cycles a bench went first. reltol=2e-3
+   commit 3965f52, with the changes below and the model bench in, took 212.2. Five attempts are
+   recorded; the first four follow. The bench flops, 15 wake cycles and two start-up cycles a bench went first. reltol=2e-3
    and Gear's method were refused, and so were a looser truncation tolerance and device bypass (both
    above). Each whole-macro run now ends on the edge that captures its last read, and the wake bench lost
    an idle edge (march 1,420 to 1,370 ns, access 300 to 270 ns, power 440 to 410 ns, wake 1,240 to
@@ -236,6 +236,46 @@ The CI run's ngspice CPU is over its 150-minute budget
    instances in about 14.6 ms, because every instance carries its own copies of the kit's binned model
    cards (2.9 GB a run). That is 11 to 15 s a cycle, while the budget leaves about 115 minutes, some 500
    cycles, for the whole-macro runs after the short benches.
+
+   Attempt 5 keeps three changes: the wake bench above; the power bench measures four write-and-read
+   pairs after the first instead of seven (362.9 uW at tt against 363.2 uW, 162 s of analysis against
+   308 s); and the sleep bench's windows are three cycles instead of five (1.669 uA at tt against 1.65 uA,
+   settled within 0.011%, 38 s against 60 s). Each figure is from ``signoff sim`` of that bench at tt on
+   the extracted column. Tried and refused or taken back:
+
+   - Device bypass at the default truncation tolerance, on the march at tt and fs_cold (design of
+     b38702f): 13% less CPU, but at fs_cold PCH_B's fall after a read came 0.24 ns earlier (precharge
+     after SAE 0.775 to 0.517 ns, after WL 0.616 to 0.399 ns, WL after the bitline's fall 0.507 to
+     0.322 ns), and at tt PCH_B after WDEN went from 0.125 to 0.253 ns. Refused.
+   - The column read bench with a 100 ps step ceiling in place of 20 ps: 19% less CPU over its 100
+     samples, but SAE's close moved 60 ps and the smallest margin went from 2.761 to 2.711 ns. Refused.
+   - An input latch of 24 devices in place of 34 (one L=4 delay stage, CK itself as the second clock
+     phase, weak keepers): the hold margin stayed positive (0.32 ns at fs_cold), but the access bench at
+     tt ran only 1.2% faster (148.5 against 150.3 s, with 1.7% more time points) and active power rose by
+     0.9 uW, since the latches' share is mostly their data path, not their clock. Taken back.
+   - The power switch's 20 decoupling devices as one device of 20 fingers: the same gate charge, and no
+     gain that a run could show. Taken back.
+   - Starting the march, access and power benches awake with the clamps closed and the first access at
+     edge 1, 2 or 3 instead of 4: the read access at tt read 3.760 to 3.767 ns against 3.696 ns, and
+     3.695 ns with the first access at edge 4, which saves nothing. The read of row 3 (the far '1') is
+     the one that moves, by about 60 ps with the run's start, which is within the resolution that the
+     order figures have above but is not shown to leave the figure alone. Refused.
+
+   Device count is not the lever: 220 devices fewer (6%) saved 1.2%. What costs is the time points of
+   each active cycle, about 120 of them at 5.6 Newton iterations each, and the march alone needs six
+   runs of 64 accesses and 4 start-up edges, about 99 CPU-minutes.
+
+The wake bench read every row back twice
+   Its retention and reset rows were judged by reading all 16 rows after the first wake and the 15 other
+   rows after the reset in a write: 60 edges a run, 66 CPU-minutes at the five corners in the
+   clean-clone CI run of 3965f52, a third of the whole run. Every cell is now judged on its own nodes,
+   each stored side at least half VDD above the other, 1 ns before three edges: after the reads of word 0
+   that count the wake, before the reset's write (the rows written before and on the SLEEP edge among
+   them) and after the wake that follows the reset. The reads left are those that count the wake and one
+   read of word 0 after the reset; the march reads every row through the read path at every corner. The
+   bench is 22 edges (430 ns), with two writes before and on the SLEEP edge and a four-edge sleep. At tt
+   (``signoff sim`` of the wake bench on the extracted column) it took 166 s of analysis against 808 s,
+   with the same wake count of 3, no cell in error and the reset order at 0.314 ns against 0.31 ns.
 
 The sleep figures were taken while VDDP was still rising
    Started from 0 V, VDDP rises by the header's leakage against the periphery's over about a hundred

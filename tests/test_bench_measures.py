@@ -121,6 +121,98 @@ def test_no_failing_read_named(tmp_path):
     assert values.get("bit_errors") == 0 and FAILING.search(log) is None, log
 
 
+def cells_deck(states, judged_edge, lines, changes=None, skip=None):
+    """Drive each cell of states {row: (word, separation in VDD)} from the start; changes {(row, column):
+    time in ns} flips a cell's state then; skip leaves one cell's QB undriven."""
+    stop = benches.edge_ns(judged_edge) + benches.HALF
+    out = ["cell state test", "VDD vdd 0 1.8"] + [f"VQ{bit} q{bit} 0 0" for bit in range(benches.COLUMNS)]
+    for row, (word, separation) in states.items():
+        for column, value in enumerate(benches.bits(word)):
+            high, low = 0.9 + 0.9 * separation, 0.9 - 0.9 * separation
+            q, qb = (high, low) if value else (low, high)
+            for node, level, other in (("q", q, qb), ("qb", qb, q)):
+                if skip == (row, column) and node == "qb":
+                    continue
+                name = benches.cell_node(column, row, node, prefix="")
+                flip = (changes or {}).get((row, column))
+                if flip is None:
+                    out.append(f"V{node}_{row}_{column} {name} 0 {level}")
+                else:
+                    out.append(f"V{node}_{row}_{column} {name} 0 PWL(0 {level} {flip}n {level} "
+                               f"{flip + 0.1}n {other})")
+    out += [".control", f"tran 1n {stop}n", "let half = 0.5 * vecmax(v(vdd))"]
+    out += lines + [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def bench_with_inspection(edge, words, rows):
+    bench = benches.Bench("cell state test", edge + 1)
+    bench.flat = True
+    bench.inspect(edge, words, "retention_errors", rows)
+    return bench
+
+
+def test_cell_state_known_answer(tmp_path):
+    # row 2 holds 0x00F0 with bit 4 flipped (one error); row 5 holds 0xFF00 at 0.4 of VDD apart (every
+    # cell too close, 16 errors); row 9 is clean
+    words = {2: 0x00F0, 5: 0xFF00, 9: 0x1234}
+    states = {2: (0x00E0, 0.8), 5: (0xFF00, 0.2), 9: (0x1234, 0.8)}
+    bench = bench_with_inspection(4, [words.get(row, 0) for row in range(benches.ROWS)], sorted(words))
+    values, log = run(cells_deck(states, 4, bench.error_count()), tmp_path)
+    assert values.get("retention_errors") == 1 + 16, log
+
+
+@pytest.mark.parametrize("word", [0x0001, 0xFFFE])
+def test_cell_state_both_values(tmp_path, word):
+    # a cell that holds the other value counts, whichever value it was to hold
+    bench = bench_with_inspection(3, [word] * benches.ROWS, [0])
+    values, log = run(cells_deck({0: (word ^ 0x0001, 0.8)}, 3, bench.error_count()), tmp_path)
+    assert values.get("retention_errors") == 1, log
+    values, log = run(cells_deck({0: (word, 0.8)}, 3, bench.error_count()), tmp_path)
+    assert values.get("retention_errors") == 0, log
+
+
+def test_cell_state_judged_before_the_edge(tmp_path):
+    # a flip 1.5 ns before the edge counts, one 0.5 ns before it comes after the sample and does not
+    sample = benches.edge_ns(4) - benches.SAMPLE_BEFORE_NS
+    bench = bench_with_inspection(4, [0xFFFF] * benches.ROWS, [0])
+    early = {(0, 3): sample - 0.5 - 0.1}
+    late = {(0, 3): sample + 0.5}
+    values, log = run(cells_deck({0: (0xFFFF, 0.8)}, 4, bench.error_count(), changes=early), tmp_path)
+    assert values.get("retention_errors") == 1, log
+    values, log = run(cells_deck({0: (0xFFFF, 0.8)}, 4, bench.error_count(), changes=late), tmp_path)
+    assert values.get("retention_errors") == 0, log
+
+
+def test_cell_state_missing_node_fails(tmp_path):
+    bench = bench_with_inspection(3, [0x00FF] * benches.ROWS, [1])
+    values, log = run(cells_deck({1: (0x00FF, 0.8)}, 3, bench.error_count(), skip=(1, 6)), tmp_path)
+    assert "retention_errors" not in values or "rror" in log
+
+
+CELL_FAILING = re.compile(r"first failing read or cell state: sampled before edge (\d+), address (\d+), "
+                          r"word held or read (\d+)")
+
+
+def test_first_failing_cell_named(tmp_path):
+    words = [0] * benches.ROWS
+    words[3], words[8] = 0x0F0F, 0xAAAA
+    bench = bench_with_inspection(5, words, [3, 8])
+    states = {3: (0x0F0F, 0.8), 8: (0xAAAA ^ 0x0100, 0.8)}
+    values, log = run(cells_deck(states, 5, bench.error_count()), tmp_path)
+    assert values.get("retention_errors") == 1, log
+    assert CELL_FAILING.search(log).groups() == ("5", "8", str(0xAAAA ^ 0x0100)), log
+
+
+def test_inspection_table():
+    bench = benches.Bench("table test", 6)
+    bench.inspect(2, [0] * benches.ROWS, "retention_errors")
+    bench.inspect(4, [0] * benches.ROWS, "reset_errors", range(15))
+    bench.access(4, False, 3)
+    assert bench.table() == ["* edge  operation      address", "*    2  cells judged   every row",
+                             "*    4  cells judged   15 rows", "*    4  read            3", ""]
+
+
 def test_launch_after_the_edge_before():
     bench = benches.Bench("launch test", 4)
     pwl = bench.pwl([0, 0, 1, 1])

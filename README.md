@@ -56,8 +56,8 @@ come from an Icarus simulation of the RTL and from the stock OpenROAD flow.
 | write-1 margin, same samples: mean, sigma, mean - 4 sigma | 815.0, 17.8, 743.8 mV | | 100 mV | schematic | bitcell |
 | write 0 over 1 with the macro's edge order | writes | writes at every corner | writes | schematic | bitcell |
 | wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | extracted | wake |
-| retention errors after wakes from collapsed VDDP | 0 | 0 | 0 | extracted | wake |
-| errors in the other 15 rows after a reset in a write | 0 | 0 | 0 | extracted | wake |
+| cells holding a wrong value after wakes from collapsed VDDP and after a sleep entered on a write | 0 | 0 | 0 | extracted | wake |
+| cells in the other 15 rows, and a read, wrong after a reset in a write | 0 | 0 | 0 | extracted | wake |
 | far VGND falls before far WL in that reset | 0.31 ns | 0.26 ns at ff_hot | 0.05 ns | extracted | wake |
 | sleep current, settled, CLK running at 50 MHz | 1.65 uA | 4.78 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
 | VDDP in power-down, settled | 0.16 V | 0.58 V at ss_hot | | extracted | sleep |

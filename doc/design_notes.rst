@@ -83,6 +83,15 @@ The testbench skipped a clock cycle when reset came in the low phase
    The check inside the reset task moved the loop's fixed wait onto the clock edge, and the next
    ``@(posedge CLK)`` then waited a whole cycle. The wait is now counted from the last falling edge.
 
+READY rose before the clamps let go
+   The sequencer qualifies READY with the ISO that it drives, and its comment said that READY therefore
+   rose only after ISO had fallen on the transistors. The wake bench now measures both at the wake from
+   collapsed VDDP: at tt READY rises 0.75 ns before the clamps' ISO, which the power switch buffers onto
+   every clamp gate, falls (``signoff sim`` of the wake bench). Nothing acts on that: READY opens the
+   periphery clock gate only for the next edge, most of a cycle after the clamps let go. The comment now says
+   so, READY's lead is printed as a stretch figure, and the order that matters, the first periphery clock
+   edge after the clamps' ISO has fallen, is the row wake_clock_order at every corner.
+
 The header was on for the first 30 ns of every whole-macro run
    Without an asynchronous reset the PWR_B flop comes up from ``uic`` with its output low, whatever the
    ``.ic`` on its output net, so VDDP was charged before the collapsed-VDDP start could matter. The state

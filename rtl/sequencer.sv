@@ -60,8 +60,10 @@ module sequencer (
 
     assign ISO = iso_state | ~rst_sync_n;
 
-    // READY and ISO change on the same edge at wake. Qualify READY with ISO
-    // so that it rises only after ISO has fallen on the transistors.
+    // READY and ISO change on the same edge at wake. READY is qualified with
+    // the ISO that this block drives, so it rises only once that output has
+    // fallen. The clamps' buffered ISO falls later (0.75 ns at tt in the wake
+    // bench), and READY opens the periphery clock only from the next edge.
     assign READY = ready_state & ~ISO;
 
     // periphery clock gate

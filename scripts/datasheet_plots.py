@@ -380,7 +380,7 @@ def plot_power(data, limit, path):
                       "(checkerboard), supply current averaged over whole cycles.")
 
 
-def plot_sleep(sleep, flops, limits, limit, path):
+def plot_sleep(sleep, stopped, flops, limits, limit, path):
     fig, axes = new_figure()
     corners = sorted(limits["corner"], key=lambda corner: (corner["temp"], corner["name"]))
     names = [corner["name"] for corner in corners]
@@ -389,11 +389,14 @@ def plot_sleep(sleep, flops, limits, limit, path):
               label="256 flops, CLK at 50 MHz")
     axes.plot(positions, [sleep[name] for name in names], "o", color="tab:blue",
               label="macro in power-down, CLK at 50 MHz")
+    axes.plot(positions, [stopped[name] for name in names], "^", color="tab:purple",
+              label="macro in power-down, CLK stopped")
     axes.plot(positions, [flops["stopped"][name] for name in names], "v", color="tab:green",
               label="256 flops, CLK stopped")
     axes.axhline(limit, color="tab:red", label=f"limit {limit:g} uA")
     axes.set_yscale("log")
-    currents = [sleep[name] for name in names] + [flops[case][name] for case in flops for name in names]
+    currents = [sleep[name] for name in names] + [stopped[name] for name in names]
+    currents += [flops[case][name] for case in flops for name in names]
     axes.set_ylim(10 ** math.floor(math.log10(min(currents))), 10 ** (math.ceil(math.log10(max(currents))) + 2))
     axes.set_xticks(positions, [corner_label(corner) for corner in corners], fontsize=8)
     axes.set_xlim(-0.5, len(names) - 0.5)
@@ -418,6 +421,7 @@ def make_plots(run, limits, out):
         "active_power.png": lambda path: plot_power(power_breakdown(run), spec_row(limits, "active_power")["max"],
                                                     path),
         "sleep_current.png": lambda path: plot_sleep(per_corner(run, limits, "sleep_current"),
+                                                     per_corner(run, limits, "sleep_current_stopped"),
                                                      flops_currents(run, limits), limits,
                                                      spec_row(limits, "sleep_current")["max"], path),
     }

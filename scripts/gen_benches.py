@@ -638,6 +638,17 @@ def wake():
         "print reset_wl_after_vgnd_ns",
     ]
 
+    # order of the clamps' ISO, READY and the first periphery clock edge at the first wake
+    bench.saves |= {"v(xdut.iso)", "v(xdut.clkp)"}
+    bench.control += [
+        f"meas tran wake_iso_fall when v(xdut.iso)=half fall=1 from={edge_ns(first_wake)}n",
+        f"meas tran wake_ready_rise when v(ready)=half rise=1 from={edge_ns(first_wake)}n",
+        f"meas tran wake_clkp_rise when v(xdut.clkp)=half rise=1 from={edge_ns(first_wake)}n",
+        "let ready_after_iso_ns = (wake_ready_rise - wake_iso_fall) * 1e9",
+        "let clkp_after_iso_ns = (wake_clkp_rise - wake_iso_fall) * 1e9",
+        "print ready_after_iso_ns clkp_after_iso_ns",
+    ]
+
     # wake count: the first capture edge after m that holds word 0
     captures = [first_wake + cycles for cycles in range(1, WAKE_READS + 1)]
     bench.final = first_match(captures, RETAINED[0], "wake_cycles") + ["print wake_cycles"]
@@ -646,12 +657,13 @@ def wake():
 
 SLEEP_SETTLE_NS = 200000
 SLEEP_WINDOW_CYCLES = 3
+SLEEP_STOPPED_WINDOW_NS = 20000
 
 
 def sleep():
     # VDDP settles from 0 V by leakage alone, so after reset has set the sequencer the clock pauses
-    # for a long quiet stretch that the simulator crosses in long steps; then equal windows of CLK
-    # running show the figures settled
+    # for a long quiet stretch that the simulator crosses in long steps; the end of that stretch gives
+    # the current with CLK stopped, and equal windows of CLK running after it show the figures settled
     reset_edges = 4
     windows = 3
     edges = reset_edges + windows * SLEEP_WINDOW_CYCLES
@@ -665,8 +677,16 @@ def sleep():
     first = edge_ns(reset_edges + SLEEP_WINDOW_CYCLES) + SLEEP_SETTLE_NS - 1
     middle = first + SLEEP_WINDOW_CYCLES * PERIOD_NS
     last = middle + SLEEP_WINDOW_CYCLES * PERIOD_NS
+    # CLK stopped low: two equal windows that end 1 us before the clock comes back
+    resume = edge_ns(reset_edges) + SLEEP_SETTLE_NS
+    stopped = [resume - 1000 - 2 * SLEEP_STOPPED_WINDOW_NS, resume - 1000 - SLEEP_STOPPED_WINDOW_NS, resume - 1000]
     bench.saves |= {"i(vdd)", "v(xdut.vddp)"}
     bench.control += [
+        f"meas tran stopped_early avg i(vdd) from={stopped[0]}n to={stopped[1]}n",
+        f"meas tran stopped_late avg i(vdd) from={stopped[1]}n to={stopped[2]}n",
+        "let sleep_stopped_ua = -stopped_late * 1e6",
+        "let stopped_settle_pct = 100 * abs(stopped_late - stopped_early) / abs(stopped_late)",
+        "print sleep_stopped_ua stopped_settle_pct",
         f"meas tran current_early avg i(vdd) from={first}n to={middle}n",
         f"meas tran current_late avg i(vdd) from={middle}n to={last}n",
         f"meas tran vddp_early avg v(xdut.vddp) from={first}n to={middle}n",

@@ -320,3 +320,13 @@ def test_limits_come_from_the_specification():
     assert datasheet_plots.goal(spec_limits, "write1_margin_4sigma_mv")["min"] == 100
     assert datasheet_plots.spec_row(spec_limits, "sleep_current")["max"] == 30
     assert datasheet_plots.spec_row(spec_limits, "active_power")["max"] == 300
+
+
+def test_script_fails_without_the_stopped_clock_current(tmp_path):
+    folders = make_run(tmp_path / "run")
+    values = Path(folders[0]) / "spec" / "values.csv"
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("sleep_current_stopped,")]
+    values.write_text("\n".join(kept) + "\n")
+    result = run_script(folders, tmp_path / "plots")
+    assert result.returncode != 0
+    assert "sleep_current.png" in result.stderr and "sleep_current_stopped" in result.stderr

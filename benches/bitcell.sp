@@ -16,6 +16,8 @@ liven-bank bitcell margins, write timing, read current and leakage
 .csparam twl_c={twl}
 .csparam tz_c={t0+tvg0+twlvg}
 .csparam tedge_c={tedge}
+* 1 in a mismatch sample, whose rows take only the read SNM and the write-1 margin
+.csparam mc_c={MC_MM_SWITCH}
 
 * read butterfly, one half-cell forced on each instance
 vrsup rsup 0 {vdd}
@@ -109,7 +111,8 @@ dc vsweep 0 $&vdd 2m
 wrdata butterfly.txt v(xsq.q) v(xsq.qb) v(xsqb.qb) v(xsqb.q)
 destroy all
 
-* nominal transient
+* nominal transient, at the corners only
+if mc_c eq 0
 tran 20p $&tend
 let last = length(time) - 1
 let write0_ok = v(xz.q)[last] lt half and v(xz.qb)[last] gt half
@@ -145,6 +148,7 @@ let hold_leakage_pa = 1e12 * ileak / 2
 echo "hold_leakage_pa = $&hold_leakage_pa"
 
 destroy all
+end
 
 * write 1 margin, bisection on the bitline
 let vbl_pass = vdd + 0.05
@@ -184,7 +188,8 @@ else
   echo "write 1 bracket lost at $&vbl_pass V and $&vbl_fail V"
 end
 
-* shortest VGND pulse at a bitline 100 mV low
+* shortest VGND pulse at a bitline 100 mV low, at the corners only
+if mc_c eq 0
 * the search stops at one edge time, because a zero pulse width means tstop to ngspice
 let vbl = vdd - 0.1
 alter vwbl dc = $&vbl
@@ -208,6 +213,7 @@ if tvg_pass lt 2.4n and tvg_fail gt tedge_c
   echo "write1_pulse_ns = $&write1_pulse_ns"
 else
   echo "write 1 pulse search ended at $&tvg_fail s and $&tvg_pass s"
+end
 end
 rusage time
 .endc

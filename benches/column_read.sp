@@ -190,7 +190,7 @@ XCAPTURE CLKP_SOURCE Q 0 0 VDD_BENCH VDD_BENCH QCAP sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(sae) v(xcolumn.qlb) v(q)
-tran 20p 13n
+tran 20p 12n
 let half = 0.5 * supply_c
 let settled = 0.9 * supply_c
 meas tran t_close when v(sae)=half fall=1

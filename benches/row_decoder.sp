@@ -234,7 +234,7 @@ save v(VDDP) v(WLEN) v(VGEN) i(VVDDP)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(WL_{$row}_15) v(VGND_{$row}_15)
 end
-tran 5p 19n
+tran 10p 19n
 rusage time
 
 meas tran vddp find v(VDDP) at=9n

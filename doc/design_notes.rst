@@ -246,11 +246,25 @@ The CI run's ngspice CPU is over its 150-minute budget
    cards (2.9 GB a run). That is 11 to 15 s a cycle, while the budget leaves about 115 minutes, some 500
    cycles, for the whole-macro runs after the short benches.
 
-   Attempt 5 keeps three changes: the wake bench above; the power bench measures four write-and-read
-   pairs after the first instead of seven (362.9 uW at tt against 363.2 uW, 162 s of analysis against
-   308 s); and the sleep bench's windows are three cycles instead of five (1.669 uA at tt against 1.65 uA,
-   settled within 0.011%, 38 s against 60 s). Each figure is from ``signoff sim`` of that bench at tt on
-   the extracted column. Tried and refused or taken back:
+   Attempt 5 keeps these changes, each figure from ``signoff sim`` of that bench on the extracted column:
+
+   - the wake bench above;
+   - the power bench measures four write-and-read pairs after the first instead of seven (362.9 uW at tt
+     against 363.2 uW, 162 s of analysis against 308 s);
+   - the sleep bench's windows are two cycles instead of five, with the current with CLK stopped taken
+     from the end of its pause at no cost (1.669 uA at tt with three-cycle windows against 1.65 uA,
+     settled within 0.011%, 38 s against 60 s);
+   - the bitcell bench's mismatch samples, whose rows take only the read SNM and the write-1 margin, skip
+     the nominal transient and the VGND pulse search, which the corners still run: at tt and two samples
+     every figure came out the same, and a sample took 2.5 to 2.6 s against 3.1 to 3.2 s;
+   - the column read bench stops at 12 ns instead of 13, which is 1.9 ns or more after SAE closes at the
+     slowest corner; the margins are taken before that and do not change;
+   - the row decoder bench's step ceiling is 10 ps instead of 5: at tt and ss_hot the delays moved by
+     0.3 to 1.5 ps (0.5% at most), the VGND levels by 0.4% or less, and each run took half the time.
+
+   The clean-clone CI run of 9074fb4 (the first three changes in) took 150.35 CPU-minutes: march 94.3,
+   wake 14.9, access 12.6, column read 10.3, bitcell 5.9, sleep 3.6, power 2.8, model 2.2, row decoder 1.6,
+   hold 1.1, faults 1.0 and flops 0.4. Tried and refused or taken back:
 
    - Device bypass at the default truncation tolerance, on the march at tt and fs_cold (design of
      b38702f): 13% less CPU, but at fs_cold PCH_B's fall after a read came 0.24 ns earlier (precharge
@@ -258,6 +272,8 @@ The CI run's ngspice CPU is over its 150-minute budget
      0.322 ns), and at tt PCH_B after WDEN went from 0.125 to 0.253 ns. Refused.
    - The column read bench with a 100 ps step ceiling in place of 20 ps: 19% less CPU over its 100
      samples, but SAE's close moved 60 ps and the smallest margin went from 2.761 to 2.711 ns. Refused.
+   - The hold bench with a 100 ps step ceiling in place of 50 ps: the margin moved by up to 14 ps (1.8%)
+     for about a quarter of its CPU. Refused.
    - An input latch of 24 devices in place of 34 (one L=4 delay stage, CK itself as the second clock
      phase, weak keepers): the hold margin stayed positive (0.32 ns at fs_cold), but the access bench at
      tt ran only 1.2% faster (148.5 against 150.3 s, with 1.7% more time points) and active power rose by

@@ -155,7 +155,7 @@ Debian packages that the build uses and then calls `make test`.
 
 | folder | contents |
 |---|---|
-| cells/ | leaf schematics, each drawn by hand in xschem |
+| cells/ | leaf schematics, drawn in xschem for reading |
 | spice/ | `column.spice`; `row_decoder.spice` and `liven_bank.spice` are typed out by `scripts/gen_row_decoder.py` and `scripts/gen_top.py` |
 | rtl/ | the sequencer, its synthesis script and its self-checking testbench |
 | benches/ | ngspice decks; the whole-macro decks are typed out by `scripts/gen_benches.py` |

@@ -111,13 +111,15 @@ model-sweep: all
 	signoff sim $(CONFIG) model --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 --at temp=-40,0,27,85,125 -j 2 --out $(MODEL_SWEEP_OUT)
 	$(PYTHON) model/sweep.py $(MODEL_SWEEP_OUT) --table doc/model_sweep.csv --curve doc/model_access.png
 
-# active power over the supply range at tt, run outside CI
+# active power over the supply range at tt, run outside CI; signoff sim exits 1 where a supply's power
+# is over the limit, which is a figure to record here, so the script alone judges that every run ended
 POWER_SWEEP_OUT ?= build/power_sweep
+POWER_SWEEP_VDD := 1.62,1.71,1.8,1.89,1.98
 
 .PHONY: power-sweep
 power-sweep: all
-	signoff sim $(CONFIG) power --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98 -j 5 --out $(POWER_SWEEP_OUT)
-	$(PYTHON) scripts/power_sweep.py $(POWER_SWEEP_OUT) --table doc/power_sweep.csv --curve doc/plots/active_power_supply.png
+	-signoff sim $(CONFIG) power --corner tt --at vdd=$(POWER_SWEEP_VDD) -j 5 --out $(POWER_SWEEP_OUT)
+	$(PYTHON) scripts/power_sweep.py $(POWER_SWEEP_OUT) --supplies $(POWER_SWEEP_VDD) --table doc/power_sweep.csv --curve doc/plots/active_power_supply.png
 
 # datasheet curves from the last signoff run of both configurations
 .PHONY: plots

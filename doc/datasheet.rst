@@ -8,9 +8,9 @@ A read discharges one precharged bitline with the pull-down intact. A whole row 
 cell is ever half-selected. A power-down mode switches off the periphery supply through a PMOS header
 while the array keeps its data, and the wake-up is counted in clock cycles. No trim is used.
 
-Every figure below comes from the clean-clone CI run of commit 3965f52 (Fri Dec 25 18:31 to 19:19 UTC
-2026, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its text names
-another run. Each figure is marked as from the model, the schematic, or the extracted layout. In the
+Every figure below comes from the clean-clone CI run of commit 021e5d9 (Fri Dec 25 23:22 UTC to Sat Dec
+26 00:00 UTC 2026, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its
+text names another run. Each figure is marked as from the model, the schematic, or the extracted layout. In the
 benches marked extracted, all 16 columns are the capacitance extraction of the drawn column, and the
 other blocks are schematics with estimated wire loads.
 
@@ -20,7 +20,7 @@ Features
 - 16 words of 16 bits, one row a word, no column multiplexer
 - read access of 5.89 ns at ss_hot (1.62 V, 125 C) and 3.70 ns at tt, extracted column, against 8 ns
 - synchronous interface on the rising edge of CLK, 50 MHz
-- power-down with data retention, 1.4 to 4.8 uA with CLK running, and a wake-up of 3 cycles
+- power-down with data retention, 1.5 to 4.9 uA with CLK running, and a wake-up of 3 cycles
 - 363 uW at tt with alternating write and read at 50 MHz (the specification's 300 uW is not met)
 - 1.62 V to 1.98 V, -40 C to 125 C, on the kit's 1.8 V devices under ordinary logic rules
 - power-mode sequencer on sky130_fd_sc_hd, routed with the stock OpenROAD flow
@@ -124,8 +124,12 @@ m + 3                                                          read data capture
 
 The wake is 3 cycles, from the edge that samples SLEEP low to the edge that captures the first valid
 read of the retained pattern, at every corner (extracted column, wake bench), against a limit of 4.
-Reset raises ISO at once and PWR_B an edge later. A reset in the middle of a write may lose that write
-but no other row (reset_isolation), and the far VGND falls at least 0.26 ns before the far WL then.
+READY rises 0.66 to 1.06 ns before the clamps' ISO has fallen at m + 1, since it is qualified with the
+sequencer's own ISO and the clamp net is buffered; it opens the periphery clock only from m + 2, which
+comes 18.3 ns or more after the clamps let go. Reset raises ISO at once and PWR_B an edge later. A reset
+in the middle of a write may lose that write but no cell of another row (reset_isolation, every cell
+judged on its own nodes, and a read after it), and the far VGND falls at least 0.25 ns before the far WL
+then.
 
 Figures at every corner
 -----------------------
@@ -158,16 +162,24 @@ Read access at each corner (extracted column).
 
 .. image:: plots/active_power.png
 
-Active power at tt by block (extracted column). No curve against frequency or supply is drawn, because
-the run has one power point.
+Active power at tt by block (extracted column).
+
+.. image:: plots/active_power_supply.png
+
+Active power against supply at tt, 290.1 uW at 1.62 V to 446.5 uW at 1.98 V, from ``doc/power_sweep.csv``:
+the power bench at five supplies (``make power-sweep``, run outside CI on the tree of commit 021e5d9, the
+extracted column), drawn by ``scripts/power_sweep.py``. Its 1.8 V point equals the CI run's. No curve
+against frequency is drawn.
 
 .. image:: plots/sleep_current.png
 
-Sleep current at each corner (extracted column, CLK running at 50 MHz) beside 256 kit
-sky130_fd_sc_hd__dfxtp_1 flops (schematic, the kit's cell netlist) with CLK running and stopped. The
-flops are simulated as one holding 0 and one holding 1, each scaled by 128. With CLK running the macro
-draws 46 to 108 times less. With CLK stopped the flops leak less than the macro in power-down, in
-netlists that carry no junction areas, and the macro with CLK stopped has not been simulated.
+Sleep current at each corner (extracted column) with CLK running at 50 MHz and with CLK stopped, beside
+256 kit sky130_fd_sc_hd__dfxtp_1 flops (schematic, the kit's cell netlist) with CLK running and stopped.
+The flops are simulated as one holding 0 and one holding 1, each scaled by 128. With CLK running the
+macro draws 46 to 103 times less. With CLK stopped the macro draws 0.0034 to 2.6 uA and the flops, in
+netlists that carry no junction areas, 0.0006 to 0.6 uA: the flops leak less at every corner. The macro's
+figure with CLK stopped is the last 20 us of a 200 us pause, and at tt and the cold corners it was still
+moving by 0.1 to 2.9% against the 20 us before.
 
 Power breakdown
 ---------------
@@ -178,10 +190,10 @@ block (tt, 50 MHz)                power
 columns                           116.6 uW
 timing block, with the latches'   98.9 uW
 clock buffer
-row decoder and power switch      75.9 uW
-input latches                     63.7 uW
+row decoder and power switch      76.4 uW
+input latches                     62.8 uW
 sequencer                         8.1 uW
-total                             363.2 uW
+total                             362.9 uW
 ================================  ========
 
 Each block's share is its own supply current in the power bench (extracted column). The row decoder
@@ -233,13 +245,14 @@ the wake rows.
 Not characterised yet
 ---------------------
 
-- active power misses its 300 uW limit at 363.2 uW after three recorded attempts
-- the CI run's ngspice CPU is 212 minutes against a budget of 150
+- active power misses its 300 uW limit at 362.9 uW after three recorded attempts
+- the CI run's ngspice CPU is 149.7 minutes against a budget of 150, within the spread between runs
 - the order separations are known to about 0.25 ns only
 - the row decoder, timing block, input latches and power switch are not drawn, so the column's own read
   rows are held open and every figure is on an extracted column only
 - no Liberty or timing model of the macro is made
-- active power against frequency or supply, and the macro's current with CLK stopped in power-down
+- active power against frequency; the macro's current with CLK stopped is still moving at the end of
+  its pause at tt and the cold corners
 - the model over process corners beyond tt in its full-range sweep
 
 ``signoff/pending`` lists every open item with its reason.

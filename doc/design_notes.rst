@@ -252,19 +252,30 @@ The CI run's ngspice CPU is over its 150-minute budget
    - the power bench measures four write-and-read pairs after the first instead of seven (362.9 uW at tt
      against 363.2 uW, 162 s of analysis against 308 s);
    - the sleep bench's windows are two cycles instead of five, with the current with CLK stopped taken
-     from the end of its pause at no cost (1.669 uA at tt with three-cycle windows against 1.65 uA,
-     settled within 0.011%, 38 s against 60 s);
+     from the end of its pause at no cost (38 s at tt with three-cycle windows against 60 s). The
+     figure moved: 1.646 uA at tt with five-cycle windows (clean-clone CI run of 3965f52), 1.669 uA with
+     three (``signoff sim`` at tt) and 1.699 uA with two (clean-clone CI run of 021e5d9), 3% in all,
+     while the two windows of each run agree within 0.03%. The windows nearer the clock's restart read
+     higher, so the current after the pause is not yet periodic to within 3%; the row's limit is 30 uA;
    - the bitcell bench's mismatch samples, whose rows take only the read SNM and the write-1 margin, skip
      the nominal transient and the VGND pulse search, which the corners still run: at tt and two samples
      every figure came out the same, and a sample took 2.5 to 2.6 s against 3.1 to 3.2 s;
    - the column read bench stops at 12 ns instead of 13, which is 1.9 ns or more after SAE closes at the
-     slowest corner; the margins are taken before that and do not change;
+     slowest corner; its 100 margins in the CI runs of 9074fb4 and 021e5d9 are the same to the last digit
+     (smallest 2.761 ns at fs_cold), as are the bitcell's SNM and write-1 margin rows;
    - the row decoder bench's step ceiling is 10 ps instead of 5: at tt and ss_hot the delays moved by
-     0.3 to 1.5 ps (0.5% at most), the VGND levels by 0.4% or less, and each run took half the time.
+     0.3 to 1.5 ps (0.5% at most) and the read VGND rise by 0.4% or less, but the write VGND drop, a
+     small difference of two levels, moved by 1 mV (46.2 to 47.2 mV at tt, 109.2 to 109.9 mV at sf_cold,
+     against 150 mV), and each run took half the time.
 
-   The clean-clone CI run of 9074fb4 (the first three changes in) took 150.35 CPU-minutes: march 94.3,
-   wake 14.9, access 12.6, column read 10.3, bitcell 5.9, sleep 3.6, power 2.8, model 2.2, row decoder 1.6,
-   hold 1.1, faults 1.0 and flops 0.4. Tried and refused or taken back:
+   The clean-clone CI run of 9074fb4 (the first three changes in, sleep windows of three cycles) took
+   150.35 CPU-minutes: march 94.3, wake 14.9, access 12.6, column read 10.3, bitcell 5.9, sleep 3.6,
+   power 2.8, model 2.2, row decoder 1.6, hold 1.1, faults 1.0 and flops 0.4. That of 021e5d9, with all
+   of them, took 149.66: march 95.1, wake 14.4, access 13.1, column read 11.4, bitcell 4.4, sleep 3.1,
+   power 2.7, model 2.1, hold 1.2, faults 1.1, row decoder 0.9 and flops 0.4. Between the two runs the
+   same decks moved by up to 4% a bench (access 12.6 to 13.1 minutes), and the column read took 10% more
+   with a shorter run, so the total is under the budget by less than the spread between runs. Tried and
+   refused or taken back:
 
    - Device bypass at the default truncation tolerance, on the march at tt and fs_cold (design of
      b38702f): 13% less CPU, but at fs_cold PCH_B's fall after a read came 0.24 ns earlier (precharge

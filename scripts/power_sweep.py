@@ -55,8 +55,8 @@ def read_run(folder):
     return supply, figures
 
 
-def load(folder):
-    """Every run under folder/spec/power, by rising supply."""
+def load(folder, expected):
+    """Every run under folder/spec/power, by rising supply; the supplies must be the expected ones."""
     bench = Path(folder) / "spec" / "power"
     if not bench.is_dir():
         raise ValueError(f"{bench}: no such folder")
@@ -66,6 +66,8 @@ def load(folder):
     supplies = [supply for supply, _ in runs]
     if len(set(supplies)) != len(supplies):
         raise ValueError(f"{bench}: a supply appears twice")
+    if sorted(supplies) != sorted(expected):
+        raise ValueError(f"{bench}: runs at {sorted(supplies)} V, expected {sorted(expected)} V")
     names = set(runs[0][1])
     if any(set(figures) != names for _, figures in runs):
         raise ValueError(f"{bench}: the runs do not print the same blocks")
@@ -118,13 +120,15 @@ def power_limit(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
+    parser.add_argument("--supplies", required=True, help="the swept supplies in V, with commas between them")
     parser.add_argument("--table", required=True)
     parser.add_argument("--curve", required=True)
     parser.add_argument("--limits", default=LIMITS)
     args = parser.parse_args(argv)
     try:
         limit = power_limit(args.limits)
-        runs = load(args.folder)
+        expected = [float(value) for value in args.supplies.split(",")]
+        runs = load(args.folder, expected)
     except ValueError as error:
         print(f"power_sweep: {error}", file=sys.stderr)
         return 1

@@ -23,7 +23,7 @@ def test_known_answer_by_rising_supply(tmp_path, order):
     power = {1.62: 290.0, 1.8: 360.0, 1.98: 440.0}
     for vdd in order:
         make_run(tmp_path, vdd, power[vdd])
-    runs = power_sweep.load(tmp_path)
+    runs = power_sweep.load(tmp_path, [1.62, 1.8, 1.98])
     assert [supply for supply, _ in runs] == [1.62, 1.8, 1.98]
     assert [figures["power_uw"] for _, figures in runs] == [290.0, 360.0, 440.0]
     text = power_sweep.table(runs)
@@ -36,7 +36,7 @@ def test_curve_written(tmp_path):
     make_run(tmp_path, 1.62, 290.0)
     make_run(tmp_path, 1.98, 440.0)
     path = tmp_path / "curve.png"
-    power_sweep.curve(power_sweep.load(tmp_path), 300.0, path)
+    power_sweep.curve(power_sweep.load(tmp_path, [1.62, 1.98]), 300.0, path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
@@ -54,18 +54,25 @@ def test_bad_run_fails(tmp_path, case):
     else:
         (make_run(tmp_path, 1.62, 290.0) / "run.log").unlink()
     with pytest.raises(ValueError):
-        power_sweep.load(tmp_path)
+        power_sweep.load(tmp_path, [1.62, 1.8])
 
 
 def test_one_run_is_no_curve(tmp_path):
     make_run(tmp_path, 1.8, 360.0)
     with pytest.raises(ValueError):
-        power_sweep.load(tmp_path)
+        power_sweep.load(tmp_path, [1.8])
+
+
+def test_missing_supply_fails(tmp_path):
+    make_run(tmp_path, 1.62, 290.0)
+    make_run(tmp_path, 1.98, 440.0)
+    with pytest.raises(ValueError):
+        power_sweep.load(tmp_path, [1.62, 1.8, 1.98])
 
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(ValueError):
-        power_sweep.load(tmp_path / "none")
+        power_sweep.load(tmp_path / "none", [1.8, 1.98])
 
 
 def test_limit_from_the_limits_file(tmp_path):

@@ -38,8 +38,8 @@ columns. The other blocks are simulated from their schematics with estimated wir
 ## Results
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit 3965f52 (Fri Dec 25 18:31 to 19:19 UTC
-2026), read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read
+configurations that `.ci/run` made on a clean clone of commit 021e5d9 (Fri Dec 25 23:22 UTC to Sat Dec 26
+00:00 UTC 2026, exit 0), read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read
 simulate the drawn column as its capacitance extraction in every column (marked extracted); the other
 blocks, and the bitcell, row decoder and hold benches, are schematics with estimated wire loads. The
 model bench simulates the extracted column's read path beside its own block runs. The sequencer figures
@@ -58,17 +58,20 @@ come from an Icarus simulation of the RTL and from the stock OpenROAD flow.
 | wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | extracted | wake |
 | cells holding a wrong value after wakes from collapsed VDDP and after a sleep entered on a write | 0 | 0 | 0 | extracted | wake |
 | cells in the other 15 rows, and a read, wrong after a reset in a write | 0 | 0 | 0 | extracted | wake |
-| far VGND falls before far WL in that reset | 0.31 ns | 0.26 ns at ff_hot | 0.05 ns | extracted | wake |
-| sleep current, settled, CLK running at 50 MHz | 1.65 uA | 4.78 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
+| far VGND falls before far WL in that reset | 0.31 ns | 0.25 ns at ff_hot | 0.05 ns | extracted | wake |
+| first periphery clock edge after the clamps' ISO falls, at the wake | 18.80 ns | 18.32 ns at ss_hot | 0.05 ns | extracted | wake |
+| READY's rise less the clamps' ISO fall at that wake (stretch) | -0.75 ns | -1.06 ns at ss_hot | | extracted | wake |
+| sleep current, settled, CLK running at 50 MHz | 1.70 uA | 4.87 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
+| sleep current, CLK stopped for 200 us (stretch) | 0.0078 uA | 2.62 uA at ff_hot | | extracted | sleep |
 | VDDP in power-down, settled | 0.16 V | 0.58 V at ss_hot | | extracted | sleep |
-| power, alternating write and read of the checkerboard at 50 MHz | 363.2 uW | | 300 uW | extracted | power |
+| power, alternating write and read of the checkerboard at 50 MHz | 362.9 uW | | 300 uW | extracted | power |
 | highest write-0 bitline while VGND is high | 34.7 mV | 40.4 mV at ff_hot | 100 mV | extracted | march |
 | far written-0 cell's QB at 90% before its WL falls | 3.53 ns | 2.97 ns at ff_hot | 0.05 ns | extracted | march |
 | far written-1 cell's QB at 10% before its VGND falls | 1.60 ns | 1.22 ns at fs_cold | 0.05 ns | extracted | march |
 | narrowest order separation (precharge after WDEN, far column) | 0.125 ns | 0.083 ns at fs_cold | 0.05 ns | extracted | march |
 | self-timed cycle end, edge to bitline back at 90% | 7.43 ns | 11.01 ns at ss_hot | 12 ns | extracted | march |
 | column read margin, far '0' under 15 '1' cells, 50 samples | | 2.76 ns at fs_cold | 0.05 ns | extracted | column_read |
-| VGND drop of a row written all 0 | 46.2 mV | 109.2 mV at sf_cold | 150 mV | schematic | row_decoder |
+| VGND drop of a row written all 0 | 47.2 mV | 109.9 mV at sf_cold | 150 mV | schematic | row_decoder |
 | input delay less CLKP insertion delay, both edges | 0.75 ns | 0.63 ns at ff_hot | above 0 | schematic | hold |
 | sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | RTL | sequencer_sim |
 | model read access against the simulated column | 3.17% | 3.72% at sf_cold | 15% | model and extracted | model |
@@ -77,15 +80,18 @@ come from an Icarus simulation of the RTL and from the stock OpenROAD flow.
 | the same flops, CLK stopped | 0.0022 uA | 0.60 uA at ff_hot | | schematic | flops |
 
 The power bench gives each block's share at tt: columns 116.6 uW, timing block (with the input latches'
-clock buffer) 98.9 uW, row decoder and power switch together 75.9 uW, input latches 63.7 uW, sequencer
-8.1 uW. The run's ngspice analysis took 210.1 CPU-minutes by the table that `.ci/run` printed, which
-left out the model bench's own decks; counted with them, by the table script as it now stands on the
-same run folders, it is 212.2 CPU-minutes, against a budget of 150.
+clock buffer) 98.9 uW, row decoder and power switch together 76.4 uW, input latches 62.8 uW, sequencer
+8.1 uW. Over the supply range at tt the power bench gives 290.1 uW at 1.62 V to 446.5 uW at 1.98 V
+(`doc/power_sweep.csv`, from `make power-sweep` run outside CI on the tree of commit 021e5d9; the 1.8 V
+point equals the CI run's). The CI run's ngspice analysis took 149.66 CPU-minutes by the table that
+`.ci/run` printed, against a budget of 150, which is less margin than the run-to-run spread of the same
+decks (see `signoff/pending`).
 
-In power-down with CLK running, the macro draws 1.4 to 4.8 uA, well under the 150 to 222 uA of the 256
-kit flops that it replaces clocked at 50 MHz. With their clock stopped, those flops leak only 0.0006 to
-0.6 uA in the kit's netlists, which carry no junction areas. The macro with CLK stopped has not been
-simulated.
+In power-down with CLK running, the macro draws 1.5 to 4.9 uA, well under the 150 to 222 uA of the 256
+kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0034 to 2.6 uA,
+while those flops leak only 0.0006 to 0.6 uA in the kit's netlists, which carry no junction areas. At
+-40 C and tt the macro's figure with CLK stopped was still moving by up to 2.9% over the last 20 us of
+its 200 us pause.
 
 The model's access time over the whole supply and temperature range at tt is in `doc/model_sweep.csv`
 and `doc/model_access.png`. Both come from the model bench run at five supplies and five temperatures,

@@ -246,7 +246,8 @@ Not characterised yet
 ---------------------
 
 - active power misses its 300 uW limit at 362.9 uW after three recorded attempts
-- the CI run's ngspice CPU is 149.7 minutes against a budget of 150, within the spread between runs
+- the CI run's ngspice CPU is 149.7 minutes against a budget of 150, and 157.7 minutes in a later run of
+  the same decks, so the budget is not held
 - the order separations are known to about 0.25 ns only
 - the row decoder, timing block, input latches and power switch are not drawn, so the column's own read
   rows are held open and every figure is on an extracted column only

@@ -193,7 +193,7 @@ Review of the first cut
    * - F7
      - CI cannot end within 120 minutes on two cores.
      - serious
-     - The benches launch their inputs from sources with a flop's edge and load Q with a flop's pin capacitance, every whole-macro bench starts its first access at edge 4 (6 before), and the sleep bench crosses its settling in long steps. The wake bench judges retention and reset on every cell's own nodes and is 22 edges (76, then 60, before); the power and sleep windows are shorter, the bitcell's mismatch samples skip the corner-only transients, and the column read and row decoder runs are shorter or coarser where their figures stay. Loosening the tolerance, device bypass, a smaller input latch and an awake start were tried and refused or taken back (doc/design_notes.rst). The clean-clone CI run of 021e5d9 took 149.66 CPU-minutes, under the 150 by less than the spread between runs, so the item stays open.
+     - The benches launch their inputs from sources with a flop's edge and load Q with a flop's pin capacitance, every whole-macro bench starts its first access at edge 4 (6 before), and the sleep bench crosses its settling in long steps. The wake bench judges retention and reset on every cell's own nodes and is 22 edges (76, then 60, before); the power and sleep windows are shorter, the bitcell's mismatch samples skip the corner-only transients, and the column read and row decoder runs are shorter or coarser where their figures stay. Loosening the tolerance, device bypass, a smaller input latch and an awake start were tried and refused or taken back (doc/design_notes.rst). The clean-clone CI run of 021e5d9 took 149.66 CPU-minutes and that of 2d4b09c, with the same decks and figures, 157.65, so the item stays open.
      - the CPU table that .ci/run prints (open in signoff/pending as ci_cpu_time)
    * - F8
      - The Yosys script named the kit's path.

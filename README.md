@@ -84,8 +84,9 @@ clock buffer) 98.9 uW, row decoder and power switch together 76.4 uW, input latc
 8.1 uW. Over the supply range at tt the power bench gives 290.1 uW at 1.62 V to 446.5 uW at 1.98 V
 (`doc/power_sweep.csv`, from `make power-sweep` run outside CI on the tree of commit 021e5d9; the 1.8 V
 point equals the CI run's). The CI run's ngspice analysis took 149.66 CPU-minutes by the table that
-`.ci/run` printed, against a budget of 150, which is less margin than the run-to-run spread of the same
-decks (see `signoff/pending`).
+`.ci/run` printed, against a budget of 150. The clean-clone CI run of the next commit, 2d4b09c (Sat Dec 26
+00:11 to 00:51 UTC, exit 0), ran the same decks, gave every figure the same to the last digit and took
+157.65 CPU-minutes, so the budget is not held (see `signoff/pending`).
 
 In power-down with CLK running, the macro draws 1.5 to 4.9 uA, well under the 150 to 222 uA of the 256
 kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0034 to 2.6 uA,

@@ -584,7 +584,8 @@ def wake():
     # Retention and reset isolation are judged on every cell's own nodes, each stored side at least half
     # VDD above the other, at fixed points; the reads that the wake count and the reset need go through
     # the read path, which the march exercises on every row at every corner.
-    sleep_edge = 2 + WAKE_READS + WRITTEN_BEFORE_SLEEP - 1
+    first_wake = 2
+    sleep_edge = first_wake + WAKE_READS + WRITTEN_BEFORE_SLEEP - 1
     second_wake = sleep_edge + 4
     reset_edge = second_wake + 2
     third_wake = reset_edge + 4
@@ -595,7 +596,6 @@ def wake():
     expected = list(RETAINED)
 
     # first wake: SLEEP sampled 0 at edge m, reads of word 0 from m on, then every cell judged
-    first_wake = 2
     bench.sleep_from(0, 1, first_wake)
     for edge in range(first_wake, first_wake + WAKE_READS):
         bench.access(edge, False, 0)

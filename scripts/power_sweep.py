@@ -4,15 +4,13 @@
 
 import argparse
 import math
+import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import datasheet_plots  # noqa: E402
 
 FOLDER = re.compile(r"^tt_vdd_(?P<vdd>\d+(?:\.\d+)?)$")
 HEADER = re.compile(r"^\* run at (?P<corner>\w+), (?P<vdd>[\d.]+) V, (?P<temp>-?[\d.]+) C$")
@@ -88,7 +86,7 @@ def table(runs):
 def curve(runs, limit, path):
     supplies = [supply for supply, _ in runs]
     powers = [figures[TOTAL] for _, figures in runs]
-    fig, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, axes = datasheet_plots.new_figure()
     axes.plot(supplies, powers, "o-", color="tab:blue", label="macro, 50 MHz")
     axes.axhline(limit, color="tab:red", label=f"limit {limit:g} uW at 1.8 V")
     axes.set_xlabel("supply (V)")
@@ -96,21 +94,16 @@ def curve(runs, limit, path):
     axes.set_ylim(0, 1.2 * max(max(powers), limit))
     axes.set_title("Active power against supply, tt, 27 C")
     axes.legend(loc="lower right", fontsize=8)
-    fig.text(0.01, 0.01, "Extracted column, other blocks schematic. Write and read alternating at 50 MHz "
-                         "(checkerboard); make power-sweep, outside CI.", fontsize=7, ha="left", va="bottom",
-             wrap=True)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    fig.savefig(path, dpi=100)
-    plt.close(fig)
+    datasheet_plots.finish(fig, path, "Extracted column, other blocks schematic. Write and read alternating at "
+                                      "50 MHz (checkerboard); make power-sweep, outside CI.")
 
 
 def power_limit(path):
     """The active_power row's maximum in the limits file."""
     try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: {error}") from None
+        rows = datasheet_plots.load_toml(path).get("spec", [])
+    except datasheet_plots.DataError as error:
+        raise ValueError(str(error)) from None
     found = [row["max"] for row in rows if row.get("name") == "active_power" and "max" in row]
     if len(found) != 1:
         raise ValueError(f"{path}: {len(found)} active_power rows with a maximum")

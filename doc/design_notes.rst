@@ -275,8 +275,8 @@ The CI run's ngspice CPU is over its 150-minute budget
    power 2.7, model 2.1, hold 1.2, faults 1.1, row decoder 0.9 and flops 0.4. Between the two runs the
    same decks moved by up to 4% a bench (access 12.6 to 13.1 minutes), and the column read took 10% more
    with a shorter run. The clean-clone CI run of 2d4b09c, whose decks are those of 021e5d9 and whose
-   figures are the same to the last digit, took 157.65 (march 100.4), so the same run spreads by 5% and
-   the budget is not held. Tried and refused or taken back:
+   figures are the same to the last digit, took 157.65 (march 100.4), and that of ef99f80 154.92, so the same run spreads by 5%
+   and the budget is not held. Tried and refused or taken back:
 
    - Device bypass at the default truncation tolerance, on the march at tt and fs_cold (design of
      b38702f): 13% less CPU, but at fs_cold PCH_B's fall after a read came 0.24 ns earlier (precharge

@@ -58,10 +58,14 @@ tt: setup all
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# a whole-macro run holds about 3 GB, so the runs are limited to fit 24 GB
-SIGNOFF_JOBS ?= 6
+# one run a core, and no more runs than the memory holds at about 3.5 GB a whole-macro run, because
+# ngspice reports elapsed time as its analysis time and a bench's minutes are wall time
+RUN_MEGABYTES := 3500
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); memory=$$(awk '/^MemTotal:/ {print int($$2 / 1024)}' /proc/meminfo); \
+	fit=$$((memory / $(RUN_MEGABYTES))); [ $$fit -ge 1 ] || fit=1; echo $$((cores < fit ? cores : fit)))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
+	@echo "signoff runs at most $(SIGNOFF_JOBS) simulations at once"
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(SIGNOFF_JOBS) || status=1; done; exit $$status
 
 test: setup all unit signoff

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read static noise margin of the bitcell from the butterfly that benches/bitcell.sp writes."""
+"""Read static noise margin of the bitcell from the butterfly that benches/bitcell/cell.sp writes."""
 
 import argparse
 import math

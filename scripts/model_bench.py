@@ -201,15 +201,16 @@ def operating_point(header_text):
 
 
 class Runner:
-    def __init__(self, work, header, netlist):
+    def __init__(self, work, header, netlist, decks=DECKS):
         self.work = work
         self.header = header
         self.netlist = netlist
+        self.decks = decks
         (work / ".spiceinit").write_text(SPICEINIT)
 
     def run(self, deck, name=None, header=None):
         name = name or deck
-        text = (DECKS / f"{deck}.sp").read_text()
+        text = (self.decks / f"{deck}.sp").read_text()
         text = text.replace("@HEADER@", str(header or self.header)).replace("@NETLIST@", str(self.netlist))
         (self.work / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.work, capture_output=True, text=True)

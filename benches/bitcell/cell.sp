@@ -1,20 +1,22 @@
 liven-bank bitcell margins, write timing, read current and leakage
 
-.param tvg=0.8n
-.param t0=1n
-* write-0 window of the macro at tt: BL ahead of WL, VGND width, WL after VGND
+.include @HEADER@
+.include @NETLIST@
+
+* tvg, twl_on and twl: the macro's VGND pulse, WL rise after VGND rise and WL width, half supply to
+* half supply at the far cell, from the pulse deck at the same corner
+.include pulse.spice
+.param t0=1.5n
+* BL ahead of WL in a write of '0'
 .param tbl=0.5n
-.param tvg0=1.2n
-.param twlvg=1.3n
 .param tedge=150p
-.param twl=2.5n
+.param twl_read=2.5n
 .param rdrive=200
 .param rbit=1k
 .csparam vdd_c={vdd}
 .csparam tvg_c={tvg}
 .csparam t0_c={t0}
-.csparam twl_c={twl}
-.csparam tz_c={t0+tvg0+twlvg}
+.csparam tz_c={t0+twl_on+twl+tbl}
 .csparam tedge_c={tedge}
 * 1 in a mismatch sample, whose rows take only the read SNM and the write-1 margin
 .csparam mc_c={MC_MM_SWITCH}
@@ -32,7 +34,7 @@ xsqb rbl rwl rvg rsup 0 bitcell
 
 * write 1 from a clean 0
 vwsup wsup 0 {vdd}
-vwwl wwls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {twl-tedge} 20n)
+vwwl wwls 0 pulse(0 {vdd} {t0+twl_on} {tedge} {tedge} {twl-tedge} 20n)
 rwwl wwls wwl {rdrive}
 cwwl wwl 0 1f
 vwvg wvgs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg-tedge} 20n)
@@ -48,13 +50,13 @@ xw wbl wwl wvg wsup 0 bitcell
 * BL falls before WL and VGND rise and returns only after WL has fallen, so its edge couples into the
 * floating X node and the state is judged with MCUT on again
 vzsup zsup 0 {vdd}
-vzwl zwls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg0+twlvg-tedge} 20n)
+vzwl zwls 0 pulse(0 {vdd} {t0+twl_on} {tedge} {tedge} {twl-tedge} 20n)
 rzwl zwls zwl {rdrive}
 czwl zwl 0 1f
-vzvg zvgs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg0-tedge} 20n)
+vzvg zvgs 0 pulse(0 {vdd} {t0} {tedge} {tedge} {tvg-tedge} 20n)
 rzvg zvgs zvg {rdrive}
 czvg zvg 0 1f
-vzbl zbls 0 pwl(0 {vdd} {t0-tbl} {vdd} {t0-tbl+tedge} 0 {t0+tvg0+twlvg+tbl} 0 {t0+tvg0+twlvg+tbl+tedge} {vdd})
+vzbl zbls 0 pwl(0 {vdd} {t0+twl_on-tbl} {vdd} {t0+twl_on-tbl+tedge} 0 {t0+twl_on+twl+tbl} 0 {t0+twl_on+twl+tbl+tedge} {vdd})
 rzbl zbls zbl {rbit}
 czbl zbl 0 10f
 xz zbl zwl zvg zsup 0 bitcell
@@ -73,7 +75,7 @@ xc cbl cwl cvg csup 0 bitcell
 
 * read of a 0, bitline held and bitline released
 vasup asup 0 {vdd}
-vawl awls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {twl-tedge} 20n)
+vawl awls 0 pulse(0 {vdd} {t0} {tedge} {tedge} {twl_read-tedge} 20n)
 rawl awls awl {rdrive}
 cawl awl 0 1f
 vavg avg 0 0

@@ -52,7 +52,8 @@ def simulate(work, header, netlist):
     values = {"macro_vgnd_pulse_ns": pulse["tvg"] * 1e9,
               "macro_wl_after_vgnd_ns": (edges["wl_fall_s"] - edges["vgnd_fall_s"]) * 1e9,
               "macro_far_written": edges["far_written"]}
-    values.update(printed(runner.run("cell"), CELL_FIGURES))
+    # a write of '0' that fails leaves QB low, and write0_ok says so
+    values.update(printed(runner.run("cell", may_fail=("zqb_rise",)), CELL_FIGURES))
     if "write1_margin_mv" not in values:
         raise BenchError("the write-1 margin search printed no margin")
     butterfly = bitcell_post.read_butterfly(str(work / "butterfly.txt"))

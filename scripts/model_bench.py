@@ -37,6 +37,7 @@ LOAD_EDGE_S = 2e-9
 SENSE_WIRES = {"so_wire": "so", "ql_wire": "xsense_ql", "qlb_wire": "qlb", "q_wire": "Q"}
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
+FAILED_MEASURE = re.compile(r"\bmeasure\s+(\w+)\s")
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\bsimulation\(s\) aborted|.*timestep too small)", re.IGNORECASE)
 
 
@@ -208,7 +209,7 @@ class Runner:
         self.decks = decks
         (work / ".spiceinit").write_text(SPICEINIT)
 
-    def run(self, deck, name=None, header=None):
+    def run(self, deck, name=None, header=None, may_fail=()):
         name = name or deck
         text = (self.decks / f"{deck}.sp").read_text()
         text = text.replace("@HEADER@", str(header or self.header)).replace("@NETLIST@", str(self.netlist))
@@ -220,6 +221,9 @@ class Runner:
             raise BenchError(f"{name}: ngspice exited with {done.returncode}")
         for line in log.splitlines():
             if ERROR_LINE.match(line):
+                failed = FAILED_MEASURE.search(line)
+                if failed and failed.group(1) in may_fail:
+                    continue
                 raise BenchError(f"{name}: {line.strip()}")
         return log
 

@@ -58,3 +58,31 @@ def test_printed_refuses_garbled_figure():
 def test_printed_refuses_figure_printed_twice():
     with pytest.raises(BenchError):
         bitcell_bench.printed("write0_ok = 1\nwrite0_ok = 0\n", ["write0_ok"])
+
+
+def runner_with_log(tmp_path, monkeypatch, log):
+    from model_bench import Runner
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "cell.sp").write_text("title\n")
+
+    class Done:
+        returncode = 0
+        stdout = log
+        stderr = ""
+
+    monkeypatch.setattr(bitcell_bench.sys.modules["model_bench"].subprocess, "run", lambda *a, **k: Done())
+    return Runner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", decks)
+
+
+def test_runner_passes_an_expected_failed_measure(tmp_path, monkeypatch):
+    log = "Error: measure  zqb_rise  when(WHEN) : out of interval\nwrite0_ok = 0\n"
+    runner = runner_with_log(tmp_path, monkeypatch, log)
+    assert "write0_ok = 0" in runner.run("cell", may_fail=("zqb_rise",))
+
+
+def test_runner_refuses_any_other_failed_measure(tmp_path, monkeypatch):
+    log = "Error: measure  zwl_fall  when(WHEN) : out of interval\nwrite0_ok = 0\n"
+    runner = runner_with_log(tmp_path, monkeypatch, log)
+    with pytest.raises(BenchError):
+        runner.run("cell", may_fail=("zqb_rise",))

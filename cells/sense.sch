@@ -13,6 +13,7 @@ C {iopin.sym} 0 40 0 1 {name=p6 lab=VDDP}
 C {iopin.sym} 0 0 0 1 {name=p7 lab=VDD}
 C {iopin.sym} 0 420 0 1 {name=p8 lab=VSS}
 T {skewed inverter, high trip} 160 -240 0 0 0.3 0.3 {}
+T {between reads SO can only fall, so it is low whenever the bitline is precharged} 160 -200 0 0 0.2 0.2 {}
 T {latch, open while SAE} 600 -240 0 0 0.3 0.3 {}
 T {NMOS of PASS and PMOS of OUT strong, since a '0' read is the slow one} 600 560 0 0 0.2 0.2 {}
 N 0 0 1260 0 {lab=VDD}
@@ -22,13 +23,24 @@ N 0 480 1140 480 {lab=SAE}
 N 0 520 1160 520 {lab=SAE_B}
 N 220 70 220 40 {lab=VDDP}
 N 220 100 240 100 {lab=VDD}
-N 240 100 240 0 {lab=VDD}
+N 220 180 240 180 {lab=VDD}
+N 240 180 240 0 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPSENSE W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {wide against a weak pull-down, so the
 trip sits near VDDP less a PMOS threshold} 260 80 0 0 0.2 0.2 {}
-N 220 130 220 240 {lab=SO}
-N 0 190 180 190 {lab=BL}
-N 180 100 180 270 {lab=BL}
+N 220 130 220 150 {lab=SENSE_P}
+C {lab_wire.sym} 220 140 0 0 {name=l7 lab=SENSE_P}
+C {sky130_fd_pr/pfet_01v8.sym} 200 180 0 0 {name=MPSENSEE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {off between reads, so a bitline left partway
+down draws nothing; on the SO side, so its
+drop does not cut MPSENSE's overdrive} 260 160 0 0 0.2 0.2 {}
+N 220 210 220 240 {lab=SO}
+N 0 190 160 190 {lab=BL}
+N 180 100 160 100 {lab=BL}
+N 160 100 160 270 {lab=BL}
+N 160 270 180 270 {lab=BL}
+N 180 180 120 180 {lab=SAE_B}
+N 120 180 120 520 {lab=SAE_B}
 C {sky130_fd_pr/nfet_01v8.sym} 200 270 0 0 {name=MNSENSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {short, so that the bitline carries
 a small gate} 260 250 0 0 0.2 0.2 {}

@@ -24,6 +24,9 @@ fet nfet 0.42 4 3.9 6.67 90
 fet nfet 0.42 0.15 2.60 8.8
 fet pfet 1.5 0.15 2.60 10.36
 
+# header MPSENSEE upright on its right, SO at the bottom
+fet pfet 0.42 0.15 3.55 10.30 90
+
 area -1 -1 [expr {$cell(w) + 1}] [expr {$sense(h) + 1}]
 erase nwell
 r nwell 0 0 $cell(w) 3.11
@@ -73,7 +76,7 @@ r m1 0.0 0.62 1.705 0.88
 r poly 2.525 4.11 2.675 5.15
 gate_pad 2.60 5.15
 sq mcon 2.60 5.15
-r m1 0.0 5.02 2.745 5.28
+r m1 0.0 5.02 3.78 5.28
 r m1 0.0 0.62 0.2 5.28
 
 # SAE: MPHOLDE below the PMOS, MNPASSE above the NMOS
@@ -112,24 +115,38 @@ r m1 0.82 6.31 3.495 6.57
 sq via1 1.0 6.44 0.26
 r li 2.735 8.715 3.985 8.885
 
-# BL into the first stage
+# BL into the first stage, below its NMOS
 r poly 2.525 9.01 2.675 9.61
-r poly 2.665 9.125 2.935 9.455
-gate_pad 2.80 9.29
-sq mcon 2.80 9.29
-r m1 1.44 9.16 2.945 9.42
-sq via1 $xn1 9.29 0.26
-r m2 1.46 9.11 1.78 $sense(h)
+gate_pad 2.60 8.30
+sq mcon 2.60 8.30
+r m1 1.44 8.17 2.745 8.43
+sq via1 $xn1 8.30 0.26
+r m2 1.46 8.12 1.78 $sense(h)
 
-# SO out of the first stage
-r li 2.295 8.8 2.465 10.36
-sq mcon 2.38 10.0
-r m1 2.12 9.87 2.525 10.13
-sq via1 2.3 10.0 0.26
+# SAE_B up the free track, round the header to its gate
+sq via1 3.6 5.15 0.26
+r m2 3.44 4.97 3.76 9.78
+sq via1 3.6 9.60 0.26
+r m1 3.42 9.47 4.265 9.73
+r m1 3.935 9.47 4.265 10.445
+r poly 3.85 10.225 4.0 10.375
+gate_pad 4.12 10.30
+sq mcon 4.12 10.30
 
-# VDDP to the first stage
-sq mcon 2.82 10.8
-r m1 0.82 10.67 2.965 10.93
+# SENSE_P between MPSENSE and the header
+r li 2.735 10.435 3.70 10.605
+
+# SO from the first stage's NMOS and from the header
+sq mcon 2.38 8.8
+r m1 2.12 8.67 2.525 8.93
+sq via1 2.3 8.8 0.26
+sq mcon 3.55 10.08
+r m1 2.12 9.89 3.70 10.21
+sq via1 2.3 10.05 0.26
+
+# VDDP to MPSENSE
+sq mcon 2.38 10.8
+r m1 0.82 10.67 2.525 10.93
 sq via1 1.0 10.8 0.26
 
 # taps
@@ -139,12 +156,12 @@ r li 1.815 7.435 1.985 7.765
 sq mcon 1.9 7.6
 r m1 1.75 7.47 3.205 7.73
 sq via1 $xn2 7.6 0.26
-r nsd 3.79 10.15 4.21 10.57
-sq nsc 4.0 10.36
-r li 3.915 10.195 4.085 10.525
-sq mcon 4.0 10.36
-r m1 3.85 10.23 4.355 10.49
-sq via1 $xp2 10.36 0.26
+r nsd 0.235 9.74 0.655 10.16
+sq nsc $xp1 9.95
+r li 0.36 9.785 0.53 10.115
+sq mcon $xp1 9.95
+r m1 0.265 9.82 0.625 10.08
+sq via1 $xp1 9.95 0.26
 
 foreach x [list $xp1 1.0 $xn2 $xp2] {
     r m2 [expr {$x - 0.16}] 0 [expr {$x + 0.16}] $sense(h)

@@ -45,58 +45,48 @@ N 440 350 440 420 {lab=VSS}
 N 420 225 500 225 {lab=CKD}
 N 500 225 500 520 {lab=CKD}
 N 0 -80 640 -80 {lab=PIN}
-N 640 -80 640 225 {lab=PIN}
-N 640 225 680 225 {lab=PIN}
+N 640 -80 640 350 {lab=PIN}
+N 640 100 680 100 {lab=PIN}
+N 640 350 680 350 {lab=PIN}
 N 720 70 720 40 {lab=VDDP}
 N 720 100 740 100 {lab=VDD}
-N 740 100 740 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MPIN W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 720 130 720 320 {lab=DELAY0}
-N 680 100 680 350 {lab=PIN}
+N 720 180 740 180 {lab=VDD}
+N 740 180 740 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MPIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 130 720 150 {lab=HOLD_P}
+C {lab_wire.sym} 720 140 0 0 {name=l3 lab=HOLD_P}
+C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=MPSLOW W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 210 720 240 {lab=SLOW}
+C {sky130_fd_pr/nfet_01v8.sym} 700 270 0 0 {name=MNSLOW W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 720 300 720 320 {lab=HOLD_N}
+C {lab_wire.sym} 720 310 0 0 {name=l4 lab=HOLD_N}
 C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=MNIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 380 720 420 {lab=VSS}
+N 720 270 740 270 {lab=VSS}
 N 720 350 740 350 {lab=VSS}
-N 740 350 740 420 {lab=VSS}
-N 720 225 880 225 {lab=DELAY0}
-C {lab_wire.sym} 780 225 0 0 {name=l3 lab=DELAY0}
-T {long, so the input arrives after the CLKP
-insertion delay at every corner} 880 -70 0 0 0.2 0.2 {}
-N 920 70 920 40 {lab=VDDP}
-N 920 100 940 100 {lab=VDD}
-N 940 100 940 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MPHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 920 130 920 320 {lab=DELAY1}
-N 880 100 880 350 {lab=DELAY0}
-C {sky130_fd_pr/nfet_01v8.sym} 900 350 0 0 {name=MNHOLD0 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 920 380 920 420 {lab=VSS}
-N 920 350 940 350 {lab=VSS}
-N 940 350 940 420 {lab=VSS}
-N 920 225 1080 225 {lab=DELAY1}
-C {lab_wire.sym} 980 225 0 0 {name=l4 lab=DELAY1}
-N 1120 70 1120 40 {lab=VDDP}
-N 1120 100 1140 100 {lab=VDD}
-N 1140 100 1140 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MPHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1120 130 1120 320 {lab=DELAY2}
-N 1080 100 1080 350 {lab=DELAY1}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 350 0 0 {name=MNHOLD1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1120 380 1120 420 {lab=VSS}
-N 1120 350 1140 350 {lab=VSS}
-N 1140 350 1140 420 {lab=VSS}
-N 1120 225 1280 225 {lab=DELAY2}
-C {lab_wire.sym} 1180 225 0 0 {name=l5 lab=DELAY2}
-N 1320 70 1320 40 {lab=VDDP}
-N 1320 100 1340 100 {lab=VDD}
-N 1340 100 1340 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MPHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1320 130 1320 320 {lab=DELAY3}
-N 1280 100 1280 350 {lab=DELAY2}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 350 0 0 {name=MNHOLD2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 1320 380 1320 420 {lab=VSS}
-N 1320 350 1340 350 {lab=VSS}
-N 1340 350 1340 420 {lab=VSS}
-N 1320 225 1520 225 {lab=DELAY3}
-C {lab_wire.sym} 1380 225 0 0 {name=l6 lab=DELAY3}
+N 740 270 740 420 {lab=VSS}
+N 680 180 620 180 {lab=VSS}
+N 620 180 620 420 {lab=VSS}
+N 680 270 600 270 {lab=VDDP}
+N 600 270 600 40 {lab=VDDP}
+N 720 225 980 225 {lab=SLOW}
+C {lab_wire.sym} 820 225 0 0 {name=l5 lab=SLOW}
+T {long and always on: they set the hold delay, so that
+the input arrives after the clock insertion delay at
+every corner, and no gate of theirs switches} 760 -150 0 0 0.2 0.2 {}
+T {minimum: fast edges into the master} 960 -40 0 0 0.2 0.2 {}
+N 1020 70 1020 40 {lab=VDDP}
+N 1020 100 1040 100 {lab=VDD}
+N 1040 100 1040 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPFAST W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 130 1020 320 {lab=DELAY}
+N 980 100 980 350 {lab=SLOW}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MNFAST W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1020 380 1020 420 {lab=VSS}
+N 1020 350 1040 350 {lab=VSS}
+N 1040 350 1040 420 {lab=VSS}
+N 1020 225 1520 225 {lab=DELAY}
+C {lab_wire.sym} 1200 225 0 0 {name=l6 lab=DELAY}
 N 1620 70 1620 40 {lab=VDDP}
 N 1620 100 1640 100 {lab=VDD}
 N 1620 180 1640 180 {lab=VDD}
@@ -118,9 +108,9 @@ N 1620 380 1620 420 {lab=VSS}
 N 1620 270 1640 270 {lab=VSS}
 N 1620 350 1640 350 {lab=VSS}
 N 1640 270 1640 420 {lab=VSS}
-N 1580 100 1520 100 {lab=DELAY3}
-N 1580 350 1520 350 {lab=DELAY3}
-N 1520 100 1520 350 {lab=DELAY3}
+N 1580 100 1520 100 {lab=DELAY}
+N 1580 350 1520 350 {lab=DELAY}
+N 1520 100 1520 350 {lab=DELAY}
 N 1580 180 1540 180 {lab=CKD}
 N 1540 180 1540 520 {lab=CKD}
 N 1580 270 1560 270 {lab=CKB}

@@ -17,6 +17,7 @@ export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/keep_delays.tcl
 
 # floorplan
 # A few dozen cells, so the die is fixed at a size that holds two power stripes each way.

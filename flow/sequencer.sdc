@@ -4,9 +4,9 @@ set period 20.0
 create_clock -name CLK -period $period [get_ports CLK]
 
 # ports
-# SLEEP and RST_N come from kit flops on CLK. READY, ISO and PWR_B must settle
-# within 80% of the cycle.
-set inputs [list [get_ports SLEEP] [get_ports RST_N]]
+# SLEEP, RST_N, CE and WE come from kit flops on CLK. READY, ISO and PWR_B
+# must settle within 80% of the cycle.
+set inputs [list [get_ports SLEEP] [get_ports RST_N] [get_ports CE] [get_ports WE]]
 set outputs [list [get_ports READY] [get_ports ISO] [get_ports PWR_B]]
 set_input_delay -clock CLK -max [expr {0.2 * $period}] $inputs
 set_input_delay -clock CLK -min [expr {0.05 * $period}] $inputs
@@ -20,8 +20,9 @@ set_load 0.02 [all_outputs]
 # synchroniser, so its removal check at the first stage is dropped.
 set_false_path -hold -from [get_ports RST_N]
 
-# CLKP is the periphery clock and gets no output delay. Its insertion delay
-# against the input latches is judged on transistors by the hold bench.
+# CLKP and CLKW are the periphery clocks and get no output delay. Their
+# insertion delay against the input latches, and that of CE and WE against
+# the clock gates, is judged on transistors by the hold bench.
 
 # 5% derate, early and late
 set_timing_derate -early 0.95

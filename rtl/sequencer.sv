@@ -2,7 +2,10 @@ module sequencer (
     input  logic CLK,
     input  logic RST_N,
     input  logic SLEEP,
+    input  logic CE,
+    input  logic WE,
     output logic CLKP,
+    output logic CLKW,
     output logic READY,
     output logic ISO,
     output logic PWR_B
@@ -15,6 +18,10 @@ module sequencer (
     logic sleep_request;
     logic state_enable;
     logic state_clk;
+    logic ce_late;
+    logic we_late;
+    logic access_enable;
+    logic write_enable;
 
     // reset synchroniser on the free-running clock
     always_ff @(posedge CLK or negedge RST_N)
@@ -66,11 +73,35 @@ module sequencer (
     // bench), and READY opens the periphery clock only from the next edge.
     assign READY = ready_state & ~ISO;
 
-    // periphery clock gate
+    // enable delays
+    // CE and WE come from flops on the same CLK. Each passes a kit delay cell
+    // and reaches its clock gate only after the gate's latch has closed.
+    sky130_fd_sc_hd__dlygate4sd1_1 ce_delay (
+        .A(CE),
+        .X(ce_late)
+    );
+
+    sky130_fd_sc_hd__dlygate4sd1_1 we_delay (
+        .A(WE),
+        .X(we_late)
+    );
+
+    // periphery clock gates
+    // CLKP runs on an access only, and CLKW, for the data latches, on a write
+    // only, so that an idle edge reaches nothing in the periphery.
+    assign access_enable = READY & ce_late;
+    assign write_enable = access_enable & we_late;
+
     sky130_fd_sc_hd__dlclkp_2 periphery_gate (
         .CLK (CLK),
-        .GATE(READY),
+        .GATE(access_enable),
         .GCLK(CLKP)
+    );
+
+    sky130_fd_sc_hd__dlclkp_2 data_gate (
+        .CLK (CLK),
+        .GATE(write_enable),
+        .GCLK(CLKW)
     );
 
 endmodule

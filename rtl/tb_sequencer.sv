@@ -2,34 +2,45 @@
 
 // clock gates, behaviour of the kit cells
 // The latch is open while CLK is low, so GATE acts from the next rising edge.
+// always_latch runs at time 0, so an enable that never changes is still taken.
 module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
     reg enable;
-    always @(CLK or GATE)
+    always_latch
         if (!CLK) enable = GATE;
     assign GCLK = CLK & enable;
 endmodule
 
 module sky130_fd_sc_hd__dlclkp_2 (input CLK, input GATE, output GCLK);
     reg enable;
-    always @(CLK or GATE)
+    always_latch
         if (!CLK) enable = GATE;
     assign GCLK = CLK & enable;
 endmodule
 
+// delay cell, behaviour of the kit cell
+module sky130_fd_sc_hd__dlygate4sd1_1 (input A, output X);
+    assign #0.1 X = A;
+endmodule
+
 // macro, seen from the sequencer
 // An edge of CLKP that finds ISO or PWR_B high, or a periphery powered for
-// less than one cycle, launches an access with unknown result.
+// less than one cycle, launches an access with unknown result. Every CLKP
+// edge is an access, and the data latches take D only on an edge of CLKW,
+// so a write that comes without CLKW stores the data of an earlier write.
 module liven_bank_model #(parameter real PERIOD = 20.0) (
     input              CLKP,
+    input              CLKW,
     input              ISO,
     input              PWR_B,
-    input              CE,
     input              WE,
     input       [3:0]  A,
     input       [15:0] D,
     output reg  [15:0] Q
 );
     reg [15:0] array [0:15];
+    reg [15:0] data_latch = 16'h0000;
+    reg [3:0]  address_latch;
+    reg        write_pending = 1'b0;
     realtime powered_since = 0.0;
     integer clamped_edges = 0;
     integer index;
@@ -44,13 +55,24 @@ module liven_bank_model #(parameter real PERIOD = 20.0) (
 
     always @(posedge ISO) Q <= 16'h0000;
 
+    always @(posedge CLKW) data_latch <= D;
+
     always @(posedge CLKP)
         if (ISO !== 1'b0 || PWR_B !== 1'b0 || $realtime - powered_since < PERIOD) begin
             clamped_edges = clamped_edges + 1;
             Q <= 16'hxxxx;
-        end else if (CE) begin
-            if (WE) array[A] <= D;
-            else    Q <= array[A];
+        end else if (WE) begin
+            address_latch <= A;
+            write_pending <= 1'b1;
+        end else begin
+            Q <= array[A];
+        end
+
+    // the self-timed write, after both latches have taken their inputs
+    always @(negedge CLKP)
+        if (write_pending) begin
+            array[address_latch] <= data_latch;
+            write_pending <= 1'b0;
         end
 endmodule
 
@@ -64,23 +86,23 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     reg WE = 1'b0;
     reg [3:0] A = 4'd0;
     reg [15:0] D = 16'h0000;
-    wire CLKP, READY, ISO, PWR_B;
+    wire CLKP, CLKW, READY, ISO, PWR_B;
     wire [15:0] Q;
 
     sequencer dut (
-        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP),
-        .CLKP(CLKP), .READY(READY), .ISO(ISO), .PWR_B(PWR_B)
+        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .CE(CE), .WE(WE),
+        .CLKP(CLKP), .CLKW(CLKW), .READY(READY), .ISO(ISO), .PWR_B(PWR_B)
     );
 
     liven_bank_model #(.PERIOD(PERIOD)) bank (
-        .CLKP(CLKP), .ISO(ISO), .PWR_B(PWR_B),
-        .CE(CE), .WE(WE), .A(A), .D(D), .Q(Q)
+        .CLKP(CLKP), .CLKW(CLKW), .ISO(ISO), .PWR_B(PWR_B),
+        .WE(WE), .A(A), .D(D), .Q(Q)
     );
 
     integer seed = SEED;
     integer failures = 0;
     integer unknown_outputs = 0;
-    reg [3:0] unknown_seen = 4'b0000;
+    reg [4:0] unknown_seen = 5'b00000;
     reg reset_seen = 1'b0;
     realtime iso_rise = 0.0;
     realtime clock_fall;
@@ -92,6 +114,8 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     reg expect_ready, expect_iso, expect_pwr_b;
     reg expect_clamped = 1'bx;
     reg expect_pass;
+    reg expect_write;
+    integer idle_edges = 0;
 
     integer edge_count = 0;
     integer wake_edge = -10;
@@ -100,6 +124,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     integer wake_read_edge = -1;
     reg     read_is_wake = 1'b0;
     integer clkp_rises = 0;
+    integer clkw_rises = 0;
     integer state_clk_rises = 0;
     reg     expect_stopped = 1'b0;
 
@@ -115,6 +140,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     reg reset_low_phase;
 
     always @(posedge CLKP) clkp_rises = clkp_rises + 1;
+    always @(posedge CLKW) clkw_rises = clkw_rises + 1;
     always @(posedge dut.state_clk) state_clk_rises = state_clk_rises + 1;
 
     always #(PERIOD / 2) CLK = ~CLK;
@@ -137,6 +163,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
         begin
             if (reset_seen) begin
                 if ($isunknown(CLKP))  unknown_seen[0] = 1'b1;
+                if ($isunknown(CLKW))  unknown_seen[4] = 1'b1;
                 if ($isunknown(READY)) unknown_seen[1] = 1'b1;
                 if ($isunknown(ISO))   unknown_seen[2] = 1'b1;
                 // PWR_B has no asynchronous reset, so it is known only from the
@@ -255,6 +282,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
             #1;
             check_outputs;
             if (!CLK && CLKP !== 1'b0) fail("CLKP high after reset");
+            if (!CLK && CLKW !== 1'b0) fail("CLKW high after reset");
         end
     endtask
 
@@ -316,8 +344,10 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
 
             // the edge
             @(posedge CLK);
-            expect_pass = expect_ready;
-            if (expect_pass && CE) begin
+            expect_pass = expect_ready && CE;
+            expect_write = expect_pass && WE;
+            if (expect_ready && !CE) idle_edges = idle_edges + 1;
+            if (expect_pass) begin
                 if (WE) begin
                     scoreboard[A] = D;
                 end else begin
@@ -327,7 +357,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
                 end
             end
             if (edge_count == wake_read_edge) begin
-                if (expect_pass && CE && !WE) read_is_wake = 1'b1;
+                if (expect_pass && !WE) read_is_wake = 1'b1;
                 else fail("no access two edges after wake");
             end
             expect_stopped = phase == OFF && SLEEP && RST_N && sync_edges >= 2;
@@ -339,6 +369,9 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
             if (CLKP !== expect_pass) fail("CLKP level");
             if (clkp_rises != (expect_pass ? 1 : 0)) fail("CLKP edge count");
             clkp_rises = 0;
+            if (CLKW !== expect_write) fail("CLKW level");
+            if (clkw_rises != (expect_write ? 1 : 0)) fail("CLKW edge count");
+            clkw_rises = 0;
             if (expect_stopped && state_clk_rises != 0) fail("state clock running in power-down");
             state_clk_rises = 0;
 
@@ -360,6 +393,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
             #1;
             check_known;
             if (CLKP !== 1'b0) fail("CLKP high while CLK low");
+            if (CLKW !== 1'b0) fail("CLKW high while CLK low");
             if (reset_low_phase) assert_reset;
             drive_inputs;
         end
@@ -370,10 +404,12 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
         $display("sequencer_sim entries = %0d, wakes read = %0d, reads = %0d, resets = %0d, in activity %0d",
                  entries, wake_reads, reads, resets, active_resets);
         $display("sequencer_sim aborts: draining %0d, clamped %0d, waking %0d", aborts_draining, aborts_clamped, aborts_waking);
+        $display("sequencer_sim idle edges while ready: %0d", idle_edges);
         if (entries == 0 || wake_reads == 0 || reads == 0 || resets < 2 || active_resets == 0)
             fail("sequence not covered");
         if (aborts_draining == 0 || aborts_clamped == 0 || aborts_waking == 0) fail("abort not covered");
-        unknown_outputs = unknown_seen[0] + unknown_seen[1] + unknown_seen[2] + unknown_seen[3];
+        if (idle_edges == 0) fail("idle edge not covered");
+        unknown_outputs = unknown_seen[0] + unknown_seen[1] + unknown_seen[2] + unknown_seen[3] + unknown_seen[4];
         $display("sequencer_sim edges = %0d", edge_count);
         $display("sequencer_sim failures = %0d", failures);
         $display("sequencer_sim unknown_outputs = %0d", unknown_outputs);

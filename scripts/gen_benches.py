@@ -336,8 +336,12 @@ def supply_pins(lines=None):
     pins = []
     for name, nodes, subcircuit in gen_top.instances(gen_top.body() if lines is None else lines):
         if probed(nodes, subcircuit):
-            pins += [(name, number, node, subcircuit) for number, node in enumerate(nodes, start=1)
-                     if node in SUPPLIES]
+            # A logic input tied to a supply (the timing block's enable) would be named and counted as
+            # that supply a second time, so each supply is probed once, at the last pin that carries it,
+            # since a block's own supply pins come last.
+            last = {node: number for number, node in enumerate(nodes, start=1) if node in SUPPLIES}
+            pins += [(name, number, node, subcircuit) for number, node in sorted((number, node) for node, number in
+                                                                                  last.items())]
     return pins
 
 
@@ -516,17 +520,33 @@ def march():
     return bench
 
 
+IDLE_WORD = 0x3C5A
+IDLE_ROWS = (12, 6)
+
+
 def access():
-    bench = Bench("liven-bank access: far '1' after 15 zeros, all-zero row, opposite data", FIRST_ACCESS_EDGE + 10)
+    steps = [(True, 5, 0xFFFF), (True, 9, 0x0000), (True, 3, 0x0000), (True, 3, 1 << FAR),
+             (False, 5, 0xFFFF), (False, 9, 0x0000), (False, 5, 0xFFFF), (False, 3, 1 << FAR), (False, 9, 0x0000)]
+    idle_steps = 4
+    bench = Bench("liven-bank access: far '1' after 15 zeros, all-zero row, opposite data, idle edge",
+                  FIRST_ACCESS_EDGE + len(steps) + idle_steps + 1)
     bench.cells = [0] * ROWS
-    far_one = 1 << FAR
-    steps = [(True, 5, 0xFFFF), (True, 9, 0x0000), (True, 3, 0x0000), (True, 3, far_one),
-             (False, 5, 0xFFFF), (False, 9, 0x0000), (False, 5, 0xFFFF), (False, 3, far_one), (False, 9, 0x0000)]
     for offset, (write, row, word) in enumerate(steps):
         edge = FIRST_ACCESS_EDGE + offset
         bench.access(edge, write, row, word)
         if not write:
             bench.expect(edge, word, "pattern_errors")
+
+    # a write, then an edge with CE low that carries WE high, another row and the inverse data, then
+    # reads of both rows: the idle edge must leave the array alone
+    written, idle = IDLE_ROWS
+    edge = FIRST_ACCESS_EDGE + len(steps)
+    bench.access(edge, True, written, IDLE_WORD)
+    bench.access(edge + 1, True, idle, IDLE_WORD ^ 0xFFFF, enable=0)
+    bench.access(edge + 2, False, written)
+    bench.expect(edge + 2, IDLE_WORD, "idle_errors")
+    bench.access(edge + 3, False, idle)
+    bench.expect(edge + 3, bench.cells[idle], "idle_errors")
 
     # slowest bit of the reads whose bits all move: 5 to 9, 9 to 5, then 3 after 5
     bench.saves |= {"v(clk)", f"v(xdut.vgnd_9_{FAR})"}

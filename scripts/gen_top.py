@@ -20,8 +20,12 @@ ROW_LINES = ["WLEN", "VGEN"]
 ROW_SECTION_OHM = 2.7
 ROW_SECTION_FF = 0.6
 
-# latch clock across the 22 input latches, estimated at 0.2 fF/um over 64 um
-CK_LINE_FF = 13.0
+# latch clocks along the input latches on an estimated 3 um latch pitch: CLKP past WE and the address
+# latches, CLKW past the 16 data latches
+CONTROL_LATCHES = ["WE"] + [f"A{bit}" for bit in range(ADDRESS_BITS)]
+DATA_LATCHES = [f"D{bit}" for bit in range(COLUMNS)]
+LATCH_SECTION_OHM = 2.7
+LATCH_SECTION_FF = 0.6
 
 
 def ports():
@@ -32,6 +36,12 @@ def ports():
     names += ["SLEEP", "READY", "RST_N"]
     return names
 
+
+
+def latch_clock(name):
+    """The tap of the latch clock line at the input latch of pin name."""
+    line = "CLKP" if name in CONTROL_LATCHES else "CLKW"
+    return f"{line}_{name}"
 
 
 def ladder(line, taps, ohms, farads):
@@ -56,26 +66,26 @@ def netlist():
 def body():
     """The lines inside the top level, with its ports as net names."""
     out = []
-    out.append("* power-mode sequencer and power switch, always on")
-    out.append("XSEQUENCER CLK RST_N SLEEP CLKP READY ISO_SEQ PWR_B VDD VSS sequencer")
+    out.append("* power-mode sequencer with the periphery clock gates, and power switch, always on")
+    out.append("XSEQUENCER CLK RST_N SLEEP CE WE CLKP CLKW READY ISO_SEQ PWR_B VDD VSS sequencer")
     out.append("XPOWER PWR_B ISO_SEQ VDDP ISO ISO_B VDD VSS power_switch")
     out.append("")
 
+    # CE gates CLKP in the sequencer, so every CLKP edge is an access and the timing block's enable is
+    # tied high; its CK output drives nothing outside the block
     out.append("* timing")
-    out.append("XTIMING CLKP CE_L WE_L WE_LB ISO ISO_B CK PCH_B WLEN VGEN WDEN SAE SAE_B VDDP VDD VSS timing")
+    out.append("XTIMING CLKP VDDP WE_L WE_LB ISO ISO_B CK PCH_B WLEN VGEN WDEN SAE SAE_B VDDP VDD VSS timing")
     out.append("")
 
-    out.append("* input latches")
-    out.append("XLATCHCE CE CK CE_L CE_LB VDDP VDD VSS input_latch")
-    out.append("XLATCHWE WE CK WE_L WE_LB VDDP VDD VSS input_latch")
-    for bit in range(ADDRESS_BITS):
-        out.append(f"XLATCHA{bit} A{bit} CK A{bit}_L A{bit}_LB VDDP VDD VSS input_latch")
-    for bit in range(COLUMNS):
-        out.append(f"XLATCHD{bit} D{bit} CK D{bit}_L D{bit}_LB VDDP VDD VSS input_latch")
+    out.append("* input latches, WE and the address on CLKP, the data on CLKW")
+    for name in CONTROL_LATCHES + DATA_LATCHES:
+        clock = latch_clock(name)
+        out.append(f"XLATCH{name} {name} {clock} {name}_L {name}_LB VDDP VDD VSS input_latch")
     out.append("")
 
-    out.append("* latch clock line, estimated")
-    out.append(f"CCK CK VSS {CK_LINE_FF:g}f")
+    out.append("* latch clock lines, estimated")
+    for line, names in (("CLKP", CONTROL_LATCHES), ("CLKW", DATA_LATCHES)):
+        out += ladder(line, [latch_clock(name) for name in names], LATCH_SECTION_OHM, LATCH_SECTION_FF)
     out.append("")
 
     out.append("* lines across the columns, estimated, column 0 nearest the timing block")

@@ -276,6 +276,13 @@ def test_supply_pins_found():
     assert benches.unprobed(BLOCKS) == "power_switch_and_wide"
 
 
+def test_supply_pins_skip_a_tied_input():
+    # the tie comes before the block's own supply pins, in either order of the supplies
+    blocks = ["XT IN VDDP OUT VDDP VDD 0 gate", "XU VDD IN VDD VDDP 0 gate"]
+    assert benches.supply_pins(blocks) == [
+        ("XT", 4, "VDDP", "gate"), ("XT", 5, "VDD", "gate"), ("XU", 3, "VDD", "gate"), ("XU", 4, "VDDP", "gate")]
+
+
 def test_breakdown_known_answer(tmp_path):
     remainder = benches.unprobed(BLOCKS)
     values, log = run(breakdown_deck(lambda pins: benches.breakdown(pins, 5, 15, remainder)), tmp_path)

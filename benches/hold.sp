@@ -46,7 +46,7 @@ CWDEN WDEN 0 13f
 CSAE SAE 0 13f
 CSAE_B SAE_B 0 13f
 
-* latch clock lines as in the macro, 2.7 ohm and 0.6 fF a latch; the measured latches sit at the far ends
+* latch clock lines as in the macro, 2.7 ohm and 0.6 fF a latch; A3 and D15 sit at the far ends
 RCLKP_WE CLKP CLKP_WE 2.7
 CCLKP_WE CLKP_WE 0 0.6f
 RCLKP_A0 CLKP_WE CLKP_A0 2.7

@@ -520,39 +520,36 @@ def march():
     return bench
 
 
-IDLE_WORD = 0x3C5A
-IDLE_ROWS = (12, 6)
+IDLE_AFTER = 4
+IDLE_ROW = 9
 
 
 def access():
     steps = [(True, 5, 0xFFFF), (True, 9, 0x0000), (True, 3, 0x0000), (True, 3, 1 << FAR),
              (False, 5, 0xFFFF), (False, 9, 0x0000), (False, 5, 0xFFFF), (False, 3, 1 << FAR), (False, 9, 0x0000)]
-    idle_steps = 4
     bench = Bench("liven-bank access: far '1' after 15 zeros, all-zero row, opposite data, idle edge",
-                  FIRST_ACCESS_EDGE + len(steps) + idle_steps + 1)
+                  FIRST_ACCESS_EDGE + len(steps) + 2)
     bench.cells = [0] * ROWS
-    for offset, (write, row, word) in enumerate(steps):
-        edge = FIRST_ACCESS_EDGE + offset
+    edges = [FIRST_ACCESS_EDGE + index + (index >= IDLE_AFTER) for index in range(len(steps))]
+    for edge, (write, row, word) in zip(edges, steps):
         bench.access(edge, write, row, word)
         if not write:
             bench.expect(edge, word, "pattern_errors")
 
-    # a write, then an edge with CE low that carries WE high, another row and the inverse data, then
-    # reads of both rows: the idle edge must leave the array alone
-    written, idle = IDLE_ROWS
-    edge = FIRST_ACCESS_EDGE + len(steps)
-    bench.access(edge, True, written, IDLE_WORD)
-    bench.access(edge + 1, True, idle, IDLE_WORD ^ 0xFFFF, enable=0)
-    bench.access(edge + 2, False, written)
-    bench.expect(edge + 2, IDLE_WORD, "idle_errors")
-    bench.access(edge + 3, False, idle)
-    bench.expect(edge + 3, bench.cells[idle], "idle_errors")
+    # after the writes, an edge with CE low that carries WE high, another row and the inverse of the last
+    # write's data; the first read of each of the two rows after it shows that the edge left them alone
+    _, written, word = steps[IDLE_AFTER - 1]
+    bench.access(edges[IDLE_AFTER - 1] + 1, True, IDLE_ROW, word ^ 0xFFFF, enable=0)
+    reads = [(index, row) for index, (write, row, _) in enumerate(steps) if index >= IDLE_AFTER and not write]
+    for row in (written, IDLE_ROW):
+        index = next(index for index, read_row in reads if read_row == row)
+        bench.expect(edges[index], steps[index][2], "idle_errors")
 
     # slowest bit of the reads whose bits all move: 5 to 9, 9 to 5, then 3 after 5
     bench.saves |= {"v(clk)", f"v(xdut.vgnd_9_{FAR})"}
     names = []
     for offset in (5, 6, 7):
-        edge = FIRST_ACCESS_EDGE + offset
+        edge = edges[offset]
         start = edge_ns(edge) - 1
         moving = range(COLUMNS - 1) if offset == 7 else range(COLUMNS)
         for bit in moving:
@@ -560,7 +557,7 @@ def access():
             names.append(name)
             bench.control.append(f"meas tran {name} trig v(clk) val=half rise=1 td={start}n "
                                  f"targ v(q{bit}) val=half cross=1 td={start}n")
-    all_zero = edge_ns(FIRST_ACCESS_EDGE + 5)
+    all_zero = edge_ns(edges[5])
     bench.control += slowest(names, "slowest") + [
         "let t_access_ns = slowest * 1e9",
         f"meas tran vgnd_peak max v(xdut.vgnd_9_{FAR}) from={all_zero}n to={all_zero + PERIOD_NS}n",

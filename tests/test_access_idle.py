@@ -27,22 +27,30 @@ def pin_word(bench, prefix, edge, width):
 def test_idle_edge_carries_a_write_elsewhere():
     bench = benches.access()
     edge = idle_edge(bench)
-    written, idle = benches.IDLE_ROWS
-    assert idle != written
+    operation, written = bench.operations[edge - 1]
+    word = int(operation.split()[1], 16)
+    assert operation.startswith("write")
+    assert benches.IDLE_ROW != written
     assert bench.pins["WE"][edge] == 1
-    assert pin_word(bench, "A", edge, 4) == idle
-    assert pin_word(bench, "D", edge, benches.COLUMNS) == benches.IDLE_WORD ^ 0xFFFF
+    assert pin_word(bench, "A", edge, 4) == benches.IDLE_ROW
+    assert pin_word(bench, "D", edge, benches.COLUMNS) == word ^ 0xFFFF
     assert edge not in bench.operations
-    assert bench.operations[edge - 1] == (f"write {benches.IDLE_WORD:#06x}", written)
 
 
 def test_idle_edge_followed_by_reads_of_both_rows():
     bench = benches.access()
     edge = idle_edge(bench)
-    written, idle = benches.IDLE_ROWS
-    reads = [(capture, word, address) for capture, word, group, address in bench.reads if group == "idle_errors"]
-    assert reads == [(edge + 2, benches.IDLE_WORD, written), (edge + 3, bench.cells[idle], idle)]
-    assert max(capture for capture, _, _ in reads) == bench.edges - 1
+    operation, written = bench.operations[edge - 1]
+    reads = sorted((address, word, capture) for capture, word, group, address in bench.reads
+                   if group == "idle_errors")
+    assert [(address, word) for address, word, _ in reads] == [(written, int(operation.split()[1], 16)),
+                                                                (benches.IDLE_ROW, 0)]
+    # each is the first read of its row after the idle edge
+    for address, _, capture in reads:
+        earlier = [read_edge for read_edge, (kind, row) in bench.operations.items()
+                   if kind == "read" and row == address and edge < read_edge < capture - 1]
+        assert earlier == []
+        assert bench.operations[capture - 1] == ("read", address)
 
 
 def capture_deck(captured, lines):
@@ -70,36 +78,36 @@ def run(text, folder):
     return {name: float(value) for name, value in VALUE.findall(done.stdout)}, done.stdout + done.stderr
 
 
-def captures(bench, words):
-    """The words on Q before each capture edge of the bench's reads, the idle reads replaced by words."""
+def captures(bench, rows):
+    """The words on Q before each capture edge of the bench's reads, the first read after the idle edge of
+    each row in rows replaced by the word given for it."""
     found = {capture: word for capture, word, _, _ in bench.reads}
-    idle = [capture for capture, _, group, _ in bench.reads if group == "idle_errors"]
-    found.update(zip(idle, words))
+    for capture, _, group, address in bench.reads:
+        if group == "idle_errors" and rows and address in rows:
+            found[capture] = rows[address]
     return found
 
 
 def test_idle_errors_clean(tmp_path):
     bench = benches.access()
-    written, idle = benches.IDLE_ROWS
-    values, log = run(capture_deck(captures(bench, [benches.IDLE_WORD, bench.cells[idle]]),
-                                   bench.error_count()), tmp_path)
+    values, log = run(capture_deck(captures(bench, None), bench.error_count()), tmp_path)
     assert values.get("idle_errors") == 0, log
     assert values.get("pattern_errors") == 0, log
 
 
 def test_idle_errors_count_a_run_cycle(tmp_path):
-    # the idle edge ran a write: the idle row, which held 0, reads the inverse data (8 ones), and one bit
-    # of the written row is lost
+    # the idle edge ran a write: the idle row, which held 0, reads the inverse of 0x8000 (15 ones), and
+    # the written row loses its one '1'
     bench = benches.access()
-    values, log = run(capture_deck(captures(bench, [benches.IDLE_WORD ^ 0x0100, benches.IDLE_WORD ^ 0xFFFF]),
-                                   bench.error_count()), tmp_path)
-    assert values.get("idle_errors") == 1 + 8, log
-    assert values.get("pattern_errors") == 0, log
+    values, log = run(capture_deck(captures(bench, {3: 0x0000, benches.IDLE_ROW: 0x7FFF}), bench.error_count()),
+                      tmp_path)
+    assert values.get("idle_errors") == 1 + 15, log
+    assert values.get("pattern_errors") == 1 + 15, log
 
 
 def test_idle_errors_missing_output_fails(tmp_path):
     bench = benches.access()
-    deck = capture_deck(captures(bench, [benches.IDLE_WORD, 0]), bench.error_count())
+    deck = capture_deck(captures(bench, None), bench.error_count())
     deck = "\n".join(line for line in deck.splitlines() if not line.startswith("VQ7 ")) + "\n"
     values, log = run(deck, tmp_path)
     assert "idle_errors" not in values or "rror" in log

@@ -35,13 +35,13 @@ CSAE SAE 0 13f
 CSAE_B SAE_B 0 13f
 CISO ISO 0 13f
 CISO_B ISO_B 0 13f
-CCK CK 0 13f
 
 * gates of the 15 other precharges, sense latches and row drivers
 * charge drawn on each edge at tt, closing edge for SAE and SAE_B
 CPCH_OTHERS PCH_B 0 24f
 CSAE_OTHERS SAE 0 11f
-CSAE_B_OTHERS SAE_B 0 18f
+* SAE_B also reaches each sense header's gate, about 2.5 fF a column with its wire in the extraction
+CSAE_B_OTHERS SAE_B 0 55f
 CWLEN_OTHERS WLEN 0 15f
 
 * row 15 selected

@@ -26,12 +26,11 @@ RISOB HIGH_SOURCE ISO_B 1k
 
 XTIMING CLKP CE_L WE_L WE_LB ISO ISO_B CK PCH_B WLEN VGEN WDEN SAE SAE_B VDD VDD 0 timing
 
-* lines across the 16 columns and the latch clock, estimated, and the gates on them
+* lines across the 16 columns, estimated, and the gates on them
 CPCH_B PCH_B 0 37f
 CWDEN WDEN 0 13f
 CSAE SAE 0 24f
-CSAE_B SAE_B 0 31f
-CCK CK 0 13f
+CSAE_B SAE_B 0 68f
 CWLEN_OTHERS WLEN 0 15f
 
 XROW15 PA PB WLEN VGEN ISO ISO_B WL_DRV_15 VGND_DRV_15 VDD VDD 0 row_driver

@@ -38,8 +38,7 @@ XTIMING CLKP VDD 0 VDD 0 VDD CK PCH_B WLEN VGEN WDEN SAE SAE_B VDD VDD 0 timing
 CPCH_B PCH_B 0 37f
 CWDEN WDEN 0 13f
 CSAE SAE 0 24f
-CSAE_B SAE_B 0 31f
-CCK CK 0 13f
+CSAE_B SAE_B 0 68f
 CWLEN_OTHERS WLEN 0 15f
 
 * row 15 driver, its drawn wires and 16 cells reading '0' onto held bitlines

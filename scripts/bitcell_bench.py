@@ -2,8 +2,6 @@
 """Bitcell margins and write timing under the write pulse that the macro's own timing block and row
 driver give at the same corner."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bitcell_post  # noqa: E402
-from model_bench import BenchError, Runner, figures  # noqa: E402
+from model_bench import BenchError, Runner, command_paths, figures  # noqa: E402
 
 DECKS = ROOT / "benches" / "bitcell"
 EDGES = ("vgnd_rise_s", "vgnd_fall_s", "wl_rise_s", "wl_fall_s")
@@ -62,15 +60,9 @@ def simulate(work, header, netlist):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    args = parser.parse_args(argv)
-    if not (args.work and args.header and args.netlist):
-        parser.error("needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, or --work, --header and --netlist")
+    work, header, netlist = command_paths(__doc__, argv)
     try:
-        values = simulate(Path(args.work).resolve(), Path(args.header).resolve(), Path(args.netlist).resolve())
+        values = simulate(work, header, netlist)
     except (BenchError, ValueError, OSError) as error:
         print(f"bitcell bench: {error}", file=sys.stderr)
         return 1

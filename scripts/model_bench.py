@@ -313,19 +313,22 @@ def report(blocks, simulated, nominal, samples):
     return lines, margin_figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command_paths(description, argv=None):
+    """The run folder, header and netlist of a command bench, from signoff's variables or the options."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     args = parser.parse_args(argv)
     if not (args.work and args.header and args.netlist):
         parser.error("needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, or --work, --header and --netlist")
+    return Path(args.work).resolve(), Path(args.header).resolve(), Path(args.netlist).resolve()
 
-    work = Path(args.work).resolve()
+
+def main(argv=None):
+    work, header, netlist = command_paths(__doc__, argv)
     try:
-        blocks, simulated, nominal, samples = simulate(work, Path(args.header).resolve(),
-                                                       Path(args.netlist).resolve())
+        blocks, simulated, nominal, samples = simulate(work, header, netlist)
         lines, margin_figures = report(blocks, simulated, nominal, samples)
     except (BenchError, ValueError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
@@ -333,7 +336,7 @@ def main(argv=None):
 
     for name, value in lines:
         print(f"{name} = {value:.6g}")
-    _, temperature = operating_point(Path(args.header).read_text())
+    _, temperature = operating_point(header.read_text())
     record = {"temp_c": temperature, "blocks": blocks.__dict__, "access_sim_s": simulated,
               "margins_v": {name: dict(zip(("nominal", "mean", "sigma"), values))
                             for name, values in margin_figures.items()},

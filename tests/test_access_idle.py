@@ -1,16 +1,9 @@
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import gen_benches as benches  # noqa: E402
-
-NGSPICE = shutil.which("ngspice")
-VALUE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+from test_bench_measures import capture_deck, run  # noqa: E402
 
 
 def idle_edge(bench):
@@ -51,31 +44,6 @@ def test_idle_edge_followed_by_reads_of_both_rows():
                    if kind == "read" and row == address and edge < read_edge < capture - 1]
         assert earlier == []
         assert bench.operations[capture - 1] == ("read", address)
-
-
-def capture_deck(captured, lines):
-    stop = benches.edge_ns(max(captured) + 1) + benches.HALF
-    out = ["idle edge measure test", "VDD vdd 0 1.8"]
-    for bit in range(benches.COLUMNS):
-        points = ["0 0"]
-        for capture in sorted(captured):
-            level = 1.8 * ((captured[capture] >> bit) & 1)
-            end = benches.edge_ns(capture)
-            points.append(f"{end - benches.PERIOD_NS + 0.5}n {level}")
-            points.append(f"{end - 0.5}n {level}")
-        out.append(f"VQ{bit} q{bit} 0 PWL({' '.join(points)})")
-    out += [".control", f"tran 1n {stop}n", "let half = 0.5 * vecmax(v(vdd))"]
-    out += lines + [".endc", ".end"]
-    return "\n".join(out) + "\n"
-
-
-def run(text, folder):
-    if NGSPICE is None:
-        pytest.fail("ngspice is not installed")
-    deck = folder / "measure.sp"
-    deck.write_text(text)
-    done = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=folder)
-    return {name: float(value) for name, value in VALUE.findall(done.stdout)}, done.stdout + done.stderr
 
 
 def captures(bench, rows):

@@ -97,8 +97,40 @@ sleep.vddp_max_v              no row   0.12931   0.11196            0.19096     
 Every sleep current also meets the 10 uA stretch row. VDDP sits between 0.11 V and 0.58 V in
 power-down, the highest at ss_hot_rc_low.
 
+The march at two crossings
+--------------------------
+
+The write windows set NMOS-limited delay stages against PMOS-limited VGND and QB edges, which move most
+where process and supply cross, so the march was run at ss_cold and ff_hot_low_supply after the clock
+gates and the sense header went in. The run started on Sat Dec 26 10:03:18 UTC 2026 and finished at
+10:20:42 UTC::
+
+    signoff sim crossings/crossings.toml march --corner ss_cold,ff_hot_low_supply -j 2
+
+on the tree of commit a6c1106, with the column extracted in all 16 columns. Its rows are those of the
+march in ``signoff/liven_bank.toml``, with their limits. Every row is met.
+
+==================================  =======  ========  =================
+figure                              limit    ss_cold   ff_hot_low_supply
+==================================  =======  ========  =================
+march.bit_errors                    <= 0     0         0
+march.bl0_peak_mv                   <= 100   31.13     34.81
+march.wden_after_pch_ns             >= 0.05  0.4052    0.3894
+march.pch_after_wden_ns             >= 0.05  0.2076    0.3413
+march.wl_after_vgnd_ns              >= 0.05  3.2475    2.6782
+march.wl_after_bl_ns                >= 0.05  0.6994    0.4087
+march.pch_after_sae_ns              >= 0.05  0.8972    0.9423
+march.pch_after_wl_ns               >= 0.05  0.7412    0.8501
+march.cycle_end_ns                  <= 12    11.088    8.4324
+march.write0_qb_margin_ns           >= 0.05  5.3799    4.1654
+march.write1_qb_margin_ns           >= 0.05  2.8628    1.8082
+==================================  =======  ========  =================
+
+The cycle ends 11.09 ns after the edge at ss_cold, the longest of any run, against 12 ns.
+
 Not run
 -------
 
-The march, access, wake and power benches were not run at the crossings, nor any mismatch sample. No
-crossing puts sf or fs at 125 C, or ss or ff at -40 C and 1.98 V.
+The access, wake and power benches were not run at the crossings, nor any mismatch sample. The rows of
+the first table predate the clock gates and the sense header and were not run again. No crossing puts
+sf or fs at 125 C, or ss or ff at -40 C and 1.98 V.

@@ -43,9 +43,10 @@ RST_N      in         sequencer reset, asserted asynchronously, released through
 VDD, VSS   supply     1.62 V to 1.98 V
 =========  =========  ==========================================================================
 
-An access is accepted when CE and READY are both 1 at the edge. Q is 0 in power-down. The inputs pass a
-hold delay of three long-channel inverters ahead of the input latches, so data launched by a flop on the
-same CLK is captured in its own cycle.
+An access is accepted when CE and READY are both 1 at the edge. Q is 0 in power-down. CE and WE each
+pass a kit delay cell into the sequencer's clock gates, so CLKP runs on an access only and CLKW, which
+clocks the 16 data latches, on a write only. Every input latch has a current-starved hold stage ahead
+of it, so data launched by a flop on the same CLK is captured in its own cycle.
 
 Operating ranges
 ----------------
@@ -71,17 +72,17 @@ the march at tt, at the far column, extracted column. The march does not measure
 ========================  ==========================  ===========================
 event after the edge      read                        write
 ========================  ==========================  ===========================
-PCH_B rises                                           1.44 ns
-WDEN rises                                            1.79 ns
-bitline below 0.1 V                                   2.03 ns (a '0' column)
-WL rises                                              2.47 ns
-VGND high                                             2.53 ns (near) to 4.43 ns (far)
-Q valid at the pins       3.70 ns (access bench)
-SAE closes                6.25 ns
-WL falls                  6.39 ns                     6.80 ns
-WDEN falls                                            6.82 ns
-PCH_B falls               7.10 ns                     6.94 ns
-bitline back at 90%                                   7.43 ns
+PCH_B rises                                           1.35 ns
+WDEN rises                                            1.69 ns
+bitline below 0.1 V                                   1.93 ns (a '0' column)
+WL rises                                              2.37 ns
+VGND high                                             2.44 ns (near) to 4.39 ns (far)
+Q valid at the pins       3.94 ns (access bench)
+SAE closes                6.10 ns
+WL falls                  6.28 ns                     6.67 ns
+WDEN falls                                            6.66 ns
+PCH_B falls               6.84 ns                     6.91 ns
+bitline back at 90%                                   7.37 ns
 ========================  ==========================  ===========================
 
 ::

@@ -134,6 +134,47 @@ A write-0 bitline reached 0.1 V only as WL rose
    The march measured 0 ns between the two edges at tt. The write-driver pull-down stack was widened from
    2 to 3 um and the stage before the WL tap was lengthened from 2 to 3 um.
 
+A header on the VDDP side of the sense PMOS slowed the read
+   The sense stage is gated by a PMOS header on SAE_B, so that a bitline left partway down draws nothing
+   once SAE has closed. A 0.42 um header between VDDP and MPSENSE took t_access at ss_hot from 5.89 to
+   6.30 ns, since MPSENSE has almost no overdrive at the trip and the header's drop comes straight off
+   it. A 1.5 um header there gave 5.90 ns but 2.9 uW more than the header that went in, a 0.42 um device
+   between MPSENSE and SO (5.95 ns, access bench at ss_hot on the extracted column).
+
+The header on the SO side delays SO's rise at fs_cold
+   SO can rise only once the node between the two PMOS devices clears the header's threshold, which the
+   body effect raises because the n-well is on VDD. In the column read bench at fs_cold the worst of 50
+   samples lost 0.16 ns (2.761 to 2.597 ns). Wider headers of 0.84 and 1.5 um gave 2.626 and 2.632 ns, so
+   the narrow one stays.
+
+SAE_B carries 16 more gates
+   Each column's header adds about 2.5 fF to SAE_B with its wire, which delayed the latch's pass gate
+   and a read of '1' by 0.12 ns at tt and added 2.9 uW to the timing block. The SAE_B driver stays at
+   2/1 um, and the benches that hold the timing block carry the headers' load on SAE_B.
+
+Input latches and clock gates
+-----------------------------
+
+The shared hold stage is sized by CLKW
+   The data latches are clocked by CLKW, which reaches its 16 latches 0.1 to 0.2 ns later than CLKP
+   reaches WE and the address, so the one input latch cell takes the longer hold delay.
+
+WE reached its clock gate 5 ps after the gate's latch closed at ff_hot
+   With CE and WE straight into the sequencer's clock gates, WE launched by a flop on CLK had only 5 ps
+   of hold margin at ff_hot and 13 ps at tt. Each now passes a kit delay cell (dlygate4sd1_1) first.
+
+The flow removed the delay cells
+   ``remove_buffers`` at placement deleted both delay cells, and the routed netlist lost its hold margin.
+   A hook before the floorplan marks them dont_touch.
+
+The testbench's clock gate model never sampled a constant enable
+   A behavioural latch written with an edge list never ran for an enable that did not change, so CLKP was
+   unknown at the first edge. The model uses ``always_latch``.
+
+The power bench counted the timing block twice
+   With CE_L tied to VDDP, the timing block had two pins on VDDP and both probes took the same vector name,
+   so the breakdown read 182 uW for it. Each supply is now probed once, at a block's last pin carrying it.
+
 Power
 -----
 
@@ -157,6 +198,32 @@ Active power read 356 uW at tt once the column was drawn
    longer VGND pulse of the write repair below draws more contention current. The read window now spans
    that stretch too, so a read-0 bitline discharges fully; giving reads their own shorter tap is the next
    candidate.
+
+Active power read 362.9 uW at tt with the periphery clocked on every edge
+   In the power bench at tt (extracted column, clean-clone CI run of 021e5d9) the precharge drew about
+   65 uW, the timing block's chain and gates 49 uW, the selected row's VGND stage 49 uW, the sense stages
+   30 uW, the input latches' local clocks 27 uW and the enable drivers 42 uW. Three changes were built,
+   each measured with ``signoff sim`` of the power bench at tt on the extracted column. The table gives
+   the bench's block shares in uW.
+
+   =========================  =========  ===========  ============  ==============  ==========
+   block                      before     clock gates  sense header  timing block    all three
+   =========================  =========  ===========  ============  ==============  ==========
+   timing block               98.95      91.13        101.82        90.95           85.91
+   input latches              62.80      46.39        62.82         63.33           46.59
+   columns                    116.62     116.21       112.22        114.78          108.12
+   row decoder and switch     76.44      74.34        75.57         66.66           66.45
+   sequencer                  8.06       15.37        8.06          8.07            15.41
+   total                      362.85     343.45       360.48        343.79          322.48
+   =========================  =========  ===========  ============  ==============  ==========
+
+   Attempt 4 gates CLKP by CE and a second clock, CLKW, by CE and WE in the sequencer, so the data
+   latches clock on writes only and nothing in the periphery clocks on an idle edge. Attempt 5 puts a
+   header on SAE_B in the sense stage, which saves little while reads still discharge their bitlines
+   fully (column VDDP 29.6 to 23.8 uW, but SAE_B's driver 2.9 uW more). Attempt 6 rebuilt the timing
+   block (below, Timing). Together they read 322.5 uW, but the new timing block failed the march at
+   sf_cold and fs_cold, so only attempts 4 and 5 went in. The row stays open with the figure of the
+   design that went in.
 
 Write driver
 ------------
@@ -197,6 +264,58 @@ The busy latch let go at the end of the start pulse in one access out of four
    start pulse ended, and the access was cut to 0.4 ns. At the default ``reltol`` every access holds for
    its full 3.3 ns. The benches keep the default tolerance.
 
+A timing block of current-starved stages did not go in
+   Each long delay was rebuilt as a minimum inverter with a long, always-on device in its pull-up or
+   pull-down, followed by a minimum inverter, a read tap of its own (TR, an NMOS-limited stage then a
+   PMOS-limited one) ended a read's WL and SAE, and a PMOS-limited T3 ended VGND. At tt it read
+   343.8 uW alone and 322.5 uW with the clock gates and the sense header. With both, the far VGND was
+   high for 0.96 ns at ff_hot, 1.43 ns at tt and 2.12 to 2.63 ns at fs_cold and ss_hot, and every order
+   separation was at least 0.33 ns at tt, ss_hot, ff_hot and fs_cold. Its march read row 9
+   as 0xffff right after the write of row 8 at fs_cold (24 bit errors) and, with a shorter read tap,
+   row 10 after row 9 at sf_cold (16), while the column read bench, which has no write before its read,
+   passed there. The block kept its earlier design. The failures met on the way follow.
+
+An always-on limiter at the rail did not delay
+   The first current-starved stages had their long, always-on device between the switch and the rail.
+   Its channel then sits at the switch node, and the output moves by charge sharing with it in about
+   0.1 ns whatever its length. With the limiter between the switch and the output, the delay grows with
+   its length. A PMOS limiter costs about 22 fJ for each nanosecond of delay and an NMOS limiter 42 to
+   55 fJ, because the NMOS channel forms on every cycle. The same was met in the input latch's hold
+   stage, whose delay stayed at 0.10 to 0.14 ns at tt for NMOS limiters from 4 to 16 um long.
+
+A read tap of PMOS-limited stages alone read zeros as ones at ff_hot
+   The tap's delay shrank to 0.68 of its tt value at ff_hot, while the read itself shrank only to 0.77,
+   so SAE closed before the far '0' had tripped (192 bit errors in the march at ff_hot, column read margin
+   0.133 ns without mismatch). The tap now starts with an NMOS-limited stage followed by a
+   PMOS-limited one.
+
+A VGND end of one PMOS-limited stage was short at fs_cold
+   The written cell's QB takes about 2.1 ns after VGND rises to reach 10% of VDD at fs_cold, against
+   0.43 ns at tt, while a PMOS-limited stage stretches only 1.48 times between the two. The write-1
+   window was -0.42 ns in the march at fs_cold. T3's limiter is now 6.3 um long.
+
+A replica write-1 cell tracked in small benches and not in the macro
+   A copy of the bitcell in the timing block, written '1' by the VGND pulse that it ends, reached QB at
+   10% within 15% of an array cell at every corner in a block bench (2.41 ns against 2.05 ns at
+   fs_cold). In the whole macro at fs_cold the simulator stepped 0.22 ns across its flip, its small
+   nodes overshot the supply (VGND_R at 1.678 V and QB_R at 1.83 V on 1.62 V) and it flipped in 0.2 ns,
+   so VGND fell early and the march gave 8 bit errors. The replica was taken out.
+
+A read's precharge came 0.114 ns after its WL fell at ff_hot
+   Once a read ended from its own tap, the precharge, still started from T7 of the write chain, could
+   come close to a read's WL fall. The precharge now starts at the later of T6 and a stage after the read
+   tap (TRP).
+
+A read right after a write kept the old value at sf_cold and fs_cold
+   With the read tap's NMOS limiter at 10 um the march at sf_cold read row 10 as 0xffff after the write of
+   row 9 (16 bit errors), although the column read bench gave a margin of 1.04 ns there. With the limiter
+   at 14 um, and the clock gates and the sense header in, the march at fs_cold read row 9 as 0xffff (24
+   bit errors). A run of that march with the timing block's nodes saved showed the read tap's delay
+   changing from one read to the next: TR rose 2.25 ns after T2 in the read of row 8 and 1.98 ns after it
+   in the read of row 9, so SAE closed 0.47 ns after the far '0' bitline crossed half VDD instead of
+   1.07 ns, and the latch kept the '1' of the read before. Both reads follow a write. The state that the
+   starved stages carry from one cycle to the next was not traced further.
+
 Benches
 -------
 
@@ -231,6 +350,38 @@ The truncation tolerance moves the order figures by up to 0.25 ns
    keep the default. The default itself is not converged on these figures: a tighter tolerance moves the
    order separations by as much as the looser one, so each is known to about 0.25 ns. The bit errors,
    the write windows and the bitline peak agree within a few percent between trtol=3 and the default.
+
+The truncation tolerance still moves the order figures by up to 0.16 ns
+   On the tree of commit a6c1106, with the clock gates and the sense header in, the march at tt was run
+   once with ``trtol=3`` (``signoff sim`` of a copy of the march deck with that option, 1,654 s of
+   analysis) and compared with the default in the clean-clone CI run of that commit (1,107 s):
+
+   ===============================  ==========  ===========  ========
+   figure                           trtol=3     default (7)  spread
+   ===============================  ==========  ===========  ========
+   bit errors                       0           0
+   WDEN after PCH_B rise            0.274 ns    0.331 ns     0.057 ns
+   PCH_B after WDEN fall            0.144 ns    0.254 ns     0.110 ns
+   WL after VGND fall               2.119 ns    2.283 ns     0.164 ns
+   WL after bitline low             0.464 ns    0.437 ns     0.027 ns
+   precharge after SAE              0.698 ns    0.735 ns     0.037 ns
+   precharge after WL               0.445 ns    0.561 ns     0.116 ns
+   write-1 window                   1.632 ns    1.567 ns     0.065 ns
+   write-0 window                   3.471 ns    3.383 ns     0.088 ns
+   cycle end                        7.21 ns     7.37 ns      0.16 ns
+   write-0 bitline                  33.0 mV     33.9 mV
+   ===============================  ==========  ===========  ========
+
+   The separations that set the precharge against WDEN and WL move by 0.11 to 0.12 ns, and the default
+   is not converged on them. The benches keep the default, whose CPU is a third lower.
+
+CI ran six simulations at once on two cores
+   ``signoff run -j 6`` on a machine held to two cores started five marches and an access run together,
+   and four marches ran past their 40-minute limit, since each needs about 17 minutes of a whole core.
+   ngspice reports elapsed time as its analysis time, so the CPU table over-counted as well. The Makefile
+   now starts as many runs as the machine has cores and no more than its memory holds at 3.5 GB a
+   whole-macro run (six in 24 GB). The clean-clone CI run of commit a6c1106, held to two cores with
+   ``taskset -c 0,1`` and an empty HOME, is recorded in the README.
 
 The CI run's ngspice CPU is over its 150-minute budget
    The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis, and that of
@@ -301,6 +452,18 @@ The CI run's ngspice CPU is over its 150-minute budget
    Device count is not the lever: 220 devices fewer (6%) saved 1.2%. What costs is the time points of
    each active cycle, about 120 of them at 5.6 Newton iterations each, and the march alone needs six
    runs of 64 accesses and 4 start-up edges, about 99 CPU-minutes.
+
+The bitcell bench wrote with a fixed 0.8 ns VGND pulse
+   The write-1 margin was judged under a pulse that no corner of the macro gives, so it said nothing about
+   the weak cells that the macro's pulse must serve. The bench is now a command bench: a first deck runs the timing block and one row driver on a
+   row of 16 cells (15 written '0', the far one '1') and measures the far cell's VGND and WL edges, and
+   the cell deck writes with that pulse. At the five corners the macro's VGND pulse is 1.59 ns (ff_hot)
+   to 3.10 ns (ss_hot) and 2.67 ns at fs_cold, and the shortest pulse that still writes a '1' with the
+   bitline 100 mV low is 0.55 ns at fs_cold (``signoff sim`` of the bitcell bench, schematic). Each run
+   takes about 4 s against 2.5 s. A project row asks every one of 50 samples at fs_cold for 100 mV of
+   write-1 margin. Over the 100 samples at tt, 1.62 V and -40 C the write-1 margin is 878.0 mV mean and
+   14.6 mV sigma under the macro's pulse, against 815.0 and 17.8 mV under the fixed pulse (clean-clone
+   CI runs of a6c1106 and 021e5d9).
 
 The wake bench read every row back twice
    Its retention and reset rows were judged by reading all 16 rows after the first wake and the 15 other

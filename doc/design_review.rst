@@ -6,8 +6,9 @@ hand against the requirements. Each row gives the fix that went into the first c
 that covers it. Severity is serious where a row of the specification fails, moderate
 where a budget does. The second table holds the cases of a later reading of the plan and the
 specification, each checked by the shortest simulation that shows it. The third table holds the cases of
-a review of the first cut, its netlists, benches and clean-clone CI run. A case marked open is listed in
-``signoff/pending``.
+a review of the first cut, its netlists, benches and clean-clone CI run. The fourth holds the cases of a
+review of the drawn macro's active power and of its coverage, made on commit 05249ed. A case marked open
+is listed in ``signoff/pending``.
 
 First review
 ------------
@@ -208,3 +209,97 @@ Review of the first cut
        '1' cells. It found the sense trip too low, and the sense stage now has a short input NMOS over an
        always-on 0.42/4 limiter and a latch skewed for the '0' read.
      - column read bench on the extracted column, 50 fixed-seed samples at ss_hot and fs_cold (rows column_read_margin, column_read_errors in signoff/column.toml)
+
+Review of the drawn macro
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A read's WL and SAE end after T3, which is stretched for the write-1 window at fs_cold, so every
+       read-0 bitline swings rail to rail and the precharge draws 65 uW of 362.9 uW at tt.
+     - serious
+     - Open. A timing block with a read tap of its own (an NMOS-limited stage and a PMOS-limited one)
+       was built and gave 322.5 uW with the clock gates and the sense header, but its march read a row of
+       zeros as ones right after a write at fs_cold (24 bit errors) and at sf_cold (16), so it did not go
+       in (``doc/design_notes.rst``, Timing). Even there the read-0 bitline was at 82 mV when WL fell at
+       tt, because the tap is set by ss_hot and fs_cold.
+     - power bench at tt (row active_power, figure read0_bl_at_wl_fall_mv in the timing block that did
+       not go in); column read rows with their samples
+   * - P2
+     - The VGND pulse is as long as fs_cold needs at every corner, so the write-0 cells' contention runs
+       1.6 ns longer than needed at tt.
+     - serious
+     - Open for the timing block, as in P1: a PMOS-limited T3 of 6.3 um gave a far VGND-high time of
+       0.96 ns at ff_hot, 1.43 ns at tt and 2.12 to 2.63 ns at the slow corners, with write windows of
+       0.7 ns or more, and a replica write-1 cell was tried and taken out. The bitcell bench now takes its
+       write pulse from the macro's own timing block and row driver at each corner, and a project row
+       holds every one of 50 samples at fs_cold to a write-1 margin of 100 mV.
+     - bitcell bench (row write1_cell_fs_cold, 50 samples at fs_cold; rows write1_margin_mean and
+       write1_margin_sigma); march at every corner (rows write0_window, write1_window)
+   * - P3
+     - The delay chain's long-NMOS stages make slow edges, and each next stage conducts through them:
+       48.9 uW at tt.
+     - serious
+     - Open, as in P1. Current-starved stages with the limiter between the switch and the output brought
+       the chain to about 21 uW in a block bench at tt; a limiter at the rail does not delay.
+     - power bench at tt; march order rows at every corner
+   * - P4
+     - All 22 input latches clock on every edge, the 16 data latches on reads too.
+     - moderate
+     - CE and WE pass a kit delay cell each into the sequencer, whose clock gate for CLKP is enabled by
+       READY and CE and a second gate, CLKW for the 16 data latches, by READY, CE and WE. The CE latch is
+       gone and the hold delay is one starved stage. Active power went from 362.9 to 343.5 uW at tt
+       (input latches 62.8 to 46.4 uW, sequencer 8.1 to 15.4 uW).
+     - power bench at tt (row active_power); hold bench at every corner (rows input_hold,
+       input_capture, now over the clock gates and CLKW); sequencer testbench and flow
+   * - P5
+     - The sense inverter conducts while a bitline passes mid-rail, and would keep conducting on a bitline
+       left partway down by a shorter read.
+     - moderate
+     - A 0.42 um PMOS header on SAE_B between the sense PMOS and SO, so the first stage draws nothing
+       between reads and SO can only fall then; the drawn column keeps its pitch, DRC and LVS.
+     - column configuration (drc, lvs, rows column_read_margin and column_read_errors with their
+       samples); access bench at every corner
+   * - G1
+     - No bench had an access followed by an edge with CE = 0, while the busy latch's set relied on CE_L
+       settling before START_D3 rose.
+     - serious
+     - CE gates CLKP in the sequencer, so no idle edge reaches the periphery and the race is gone; the
+       timing block's CE_L is tied to VDDP. The access bench has an idle edge with WE = 1, another address
+       and the inverse data between the writes and the reads that check them.
+     - access bench at every corner (row idle_edge)
+   * - G2
+     - The march, the only bench that judges the write windows, never ran at a crossing.
+     - serious
+     - The march is a bench of ``crossings/crossings.toml`` at ss_cold and ff_hot_low_supply, with its
+       rows; the run is recorded in ``doc/crossings.rst``.
+     - ``signoff sim crossings/crossings.toml march --corner ss_cold,ff_hot_low_supply``
+   * - G3
+     - The order separations move by up to 0.25 ns with the truncation tolerance, more than the narrowest
+       of them.
+     - serious
+     - Open. The spread between trtol=3 and the default was measured again on the march at tt
+       (``doc/design_notes.rst``); the narrowest separation at fs_cold is still below it.
+     - march at tt at two settings; order rows at every corner (open in signoff/pending as
+       order_resolution)
+   * - G4
+     - The pending list gave a best power figure from a design that failed a row, and an old bitline
+       capacitance.
+     - moderate
+     - Every reason in ``signoff/pending`` is written from the last run.
+     - ``signoff/pending``, printed by ``.ci/run``
+   * - G6
+     - ``signoff run -j 6`` on two cores started six runs at once and four marches ran past their limit.
+     - serious
+     - The Makefile starts as many runs as there are cores, and no more than the memory holds at 3.5 GB a
+       run.
+     - ``.ci/run`` on two cores (``taskset -c 0,1``), its wall time in ``doc/design_notes.rst``
+

@@ -14,20 +14,20 @@ Magic by `layout/column.tcl`, and every whole-macro bench simulates its capacita
 columns. The other blocks are simulated from their schematics with estimated wire loads.
 
 ```
- CLK SLEEP RST_N                     CE WE A[3:0] D[15:0]
-  |    |     |                          |
- +---------------+ PWR_B  +-------------+-+     +---------------------------+
- | sequencer     |------->| power switch  |     | input latches (22)        |
- | sky130_fd_sc_ |  ISO   | header, decap |     | hold delay, master-slave  |
- | hd, on VDD    |------->| ISO buffers   |     +---------------------------+
- +---------------+        +---------------+            | CK        | A, D
-        | CLKP                  | VDDP                 |           |
-        v                                              |           v
+ CLK SLEEP RST_N CE WE            WE A[3:0] D[15:0]
+  |    |     |    |  |                  |
+ +---------------+ PWR_B  +---------------+     +---------------------------+
+ | sequencer,    |------->| power switch  |     | input latches (21)        |
+ | clock gates   |  ISO   | header, decap |     | hold stage, master-slave  |
+ | on VDD        |------->| ISO buffers   |     +---------------------------+
+ +---------------+        +---------------+        ^ CLKP, CLKW  | A, D
+        | CLKP (accesses), CLKW (writes)  | VDDP   |             |
+        v                                          |             v
  +---------------------+  PCH_B WDEN SAE  +-----------------------------------+
  | timing: busy latch, |----------------->| 16 columns: 16 bitcells on one    |
  | skewed delay chain  |                  | bitline, precharge and keeper,    |
- +---------------------+                  | sense and latch, write driver,    |
-        | WLEN VGEN                       | output isolation        --> Q[15:0]
+ +---------------------+                  | gated sense and latch, write      |
+        | WLEN VGEN                       | driver, output isolation --> Q    |
         v                                 +-----------------------------------+
  +---------------------------+  WL, VGND (RC ladders of 16 sections)  ^
  | row decoder: 2 predecoders|----------------------------------------+
@@ -135,9 +135,11 @@ Magic's full rules with no error, and its LVS matches (`signoff run signoff/colu
 | RST_N | in | reset of the sequencer, asserted asynchronously, released through a two-flop synchroniser |
 | VDD, VSS | supply | 1.62 V to 1.98 V, -40 C to 125 C |
 
-An access is accepted when CE and READY are both 1 at the edge. The inputs pass a hold delay of three
-long-channel inverters ahead of the input latches, so data launched by a flop on the same CLK is captured
-in its own cycle.
+An access is accepted when CE and READY are both 1 at the edge. CE and WE each pass a kit delay cell
+into the sequencer's clock gates: CLKP runs on an access only and clocks WE, the address and the timing
+block, and CLKW runs on a write only and clocks the 16 data latches, so an idle edge clocks nothing in
+the periphery. Every input latch has a current-starved hold stage ahead of it, so data
+launched by a flop on the same CLK is captured in its own cycle.
 
 ## Set-up and use
 

@@ -8,8 +8,8 @@ A read discharges one precharged bitline with the pull-down intact. A whole row 
 cell is ever half-selected. A power-down mode switches off the periphery supply through a PMOS header
 while the array keeps its data, and the wake-up is counted in clock cycles. No trim is used.
 
-Every figure below comes from the clean-clone CI run of commit 021e5d9 (Fri Dec 25 23:22 UTC to Sat Dec
-26 00:00 UTC 2026, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its
+Every figure below comes from the clean-clone CI run of commit a6c1106 (Sat Dec 26 10:03 UTC to 11:40 UTC
+2026, held to two cores, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its
 text names another run. Each figure is marked as from the model, the schematic, or the extracted layout. In the
 benches marked extracted, all 16 columns are the capacitance extraction of the drawn column, and the
 other blocks are schematics with estimated wire loads.
@@ -18,10 +18,10 @@ Features
 --------
 
 - 16 words of 16 bits, one row a word, no column multiplexer
-- read access of 5.89 ns at ss_hot (1.62 V, 125 C) and 3.70 ns at tt, extracted column, against 8 ns
+- read access of 5.89 ns at ss_hot and 3.94 ns at tt, extracted column, against 8 ns
 - synchronous interface on the rising edge of CLK, 50 MHz
-- power-down with data retention, 1.5 to 4.9 uA with CLK running, and a wake-up of 3 cycles
-- 363 uW at tt with alternating write and read at 50 MHz (the specification's 300 uW is not met)
+- power-down with data retention, 1.8 to 5.4 uA with CLK running, and a wake-up of 3 cycles
+- 344 uW at tt with alternating write and read at 50 MHz (the specification's 300 uW is not met)
 - 1.62 V to 1.98 V, -40 C to 125 C, on the kit's 1.8 V devices under ordinary logic rules
 - power-mode sequencer on sky130_fd_sc_hd, routed with the stock OpenROAD flow
 
@@ -56,7 +56,7 @@ quantity            range                  note
 ==================  =====================  ================================================
 supply VDD          1.62 V to 1.98 V       one supply, the array on VDD, the periphery on VDDP
 temperature         -40 C to 125 C
-clock               up to 50 MHz           the self-timed cycle ends within 11.0 ns at ss_hot
+clock               up to 50 MHz           the self-timed cycle ends within 10.9 ns at ss_hot
 ==================  =====================  ================================================
 
 The five corners of CI are tt (1.8 V, 27 C), ss_hot and ff_hot (1.62 V and 1.98 V, 125 C), and
@@ -102,9 +102,10 @@ bitline back at 90%                                   7.37 ns
    VGND   __________/‾‾‾‾‾‾\___________________
 
 The order separations in the march (WDEN after PCH_B, PCH_B after WDEN, VGND before WL, bitline before
-WL, sense before precharge, WL before precharge) are held to at least 0.05 ns at every corner. They move
-by up to 0.25 ns with the simulator's truncation tolerance (``doc/design_notes.rst``), so the smallest
-of them, 0.083 ns at fs_cold, is not resolved by the simulation.
+WL, sense before precharge, WL before precharge) are held to at least 0.05 ns at every corner, and the
+narrowest is 0.124 ns (precharge after WDEN) at fs_cold. At tt they move by up to 0.16 ns between the default
+truncation tolerance and ``trtol=3`` (``doc/design_notes.rst``), so the narrowest are only partly
+resolved by the simulation.
 
 Power-down
 ----------
@@ -125,9 +126,9 @@ m + 3                                                          read data capture
 
 The wake is 3 cycles, from the edge that samples SLEEP low to the edge that captures the first valid
 read of the retained pattern, at every corner (extracted column, wake bench), against a limit of 4.
-READY rises 0.66 to 1.06 ns before the clamps' ISO has fallen at m + 1, since it is qualified with the
+READY rises 0.68 to 1.12 ns before the clamps' ISO has fallen at m + 1, since it is qualified with the
 sequencer's own ISO and the clamp net is buffered; it opens the periphery clock only from m + 2, which
-comes 18.3 ns or more after the clamps let go. Reset raises ISO at once and PWR_B an edge later. A reset
+comes 18.4 ns or more after the clamps let go. Reset raises ISO at once and PWR_B an edge later. A reset
 in the middle of a write may lose that write but no cell of another row (reset_isolation, every cell
 judged on its own nodes, and a read after it), and the far VGND falls at least 0.25 ns before the far WL
 then.
@@ -154,8 +155,9 @@ The read butterfly of the sample with the lowest SNM among the 100 mismatch samp
 
 .. image:: plots/write1_margin.png
 
-The write-1 margin over the same 100 samples (schematic): mean 815.0 mV, sigma 17.8 mV, mean minus 4
-sigma 743.8 mV against 100 mV.
+The write-1 margin over the same 100 samples, under the write pulse of the macro's own timing block and
+row driver at those conditions (schematic): mean 878.0 mV, sigma 14.6 mV, mean minus 4 sigma 819.5 mV
+against 100 mV.
 
 .. image:: plots/read_access.png
 
@@ -169,18 +171,19 @@ Active power at tt by block (extracted column).
 
 Active power against supply at tt, 290.1 uW at 1.62 V to 446.5 uW at 1.98 V, from ``doc/power_sweep.csv``:
 the power bench at five supplies (``make power-sweep``, run outside CI on the tree of commit 021e5d9, the
-extracted column), drawn by ``scripts/power_sweep.py``. Its 1.8 V point equals the CI run's. No curve
-against frequency is drawn.
+extracted column), drawn by ``scripts/power_sweep.py``. That tree predates the clock gates and the sense
+header, so the curve lies above the present design's figure at 1.8 V. No curve against frequency is
+drawn.
 
 .. image:: plots/sleep_current.png
 
 Sleep current at each corner (extracted column) with CLK running at 50 MHz and with CLK stopped, beside
 256 kit sky130_fd_sc_hd__dfxtp_1 flops (schematic, the kit's cell netlist) with CLK running and stopped.
 The flops are simulated as one holding 0 and one holding 1, each scaled by 128. With CLK running the
-macro draws 46 to 103 times less. With CLK stopped the macro draws 0.0034 to 2.6 uA and the flops, in
-netlists that carry no junction areas, 0.0006 to 0.6 uA: the flops leak less at every corner. The macro's
-figure with CLK stopped is the last 20 us of a 200 us pause, and at tt and the cold corners it was still
-moving by 0.1 to 2.9% against the 20 us before.
+macro draws 41 to 85 times less. With CLK stopped the macro draws 0.0034 to 2.6363 uA and the flops, in
+netlists that carry no junction areas, 0.0006 to 0.5992 uA: the flops leak less at every corner. The macro's
+figure with CLK stopped is the last 20 us of a 200 us pause, and it was still moving by up to 3.4%
+against the 20 us before.
 
 Power breakdown
 ---------------
@@ -188,13 +191,12 @@ Power breakdown
 ================================  ========
 block (tt, 50 MHz)                power
 ================================  ========
-columns                           116.6 uW
-timing block, with the latches'   98.9 uW
-clock buffer
-row decoder and power switch      76.4 uW
-input latches                     62.8 uW
-sequencer                         8.1 uW
-total                             362.9 uW
+columns                           112.4 uW
+timing block                      94.2 uW
+row decoder and power switch      75.6 uW
+input latches                     46.4 uW
+sequencer, with its clock gates   15.4 uW
+total                             344.0 uW
 ================================  ========
 
 Each block's share is its own supply current in the power bench (extracted column). The row decoder
@@ -223,7 +225,7 @@ Access model
 The model in ``model/liven_bank_model.py`` gives the read access as the clock path, the wordline, the
 bitline development (bitline capacitance times the sense swing over the cell's read current), the sense
 and latch, and the output. Its parameters come from block simulations that the model bench makes at each
-corner, and it agrees with the extracted column's simulated read path within 2.1 to 3.7% at the five
+corner, and it agrees with the extracted column's simulated read path within 1.8 to 3.9% at the five
 corners (limit 15%). It covers one column, one row driver, the timing block and the sequencer's clock
 gate, and leaves out the input latches, the predecoders and the supply grid, so it reads 0.17 to 0.43 ns
 below the whole macro's read access.
@@ -246,10 +248,9 @@ the wake rows.
 Not characterised yet
 ---------------------
 
-- active power misses its 300 uW limit at 362.9 uW after three recorded attempts
-- the CI run's ngspice CPU is 149.7 minutes against a budget of 150, and 157.7 minutes in a later run of
-  the same decks, so the budget is not held
-- the order separations are known to about 0.25 ns only
+- active power misses its 300 uW limit at 344.0 uW after six recorded attempts
+- the CI run's ngspice CPU is 178.24 minutes against a budget of 150
+- the order separations are resolved by the simulation only to about 0.16 ns
 - the row decoder, timing block, input latches and power switch are not drawn, so the column's own read
   rows are held open and every figure is on an extracted column only
 - no Liberty or timing model of the macro is made

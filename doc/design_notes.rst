@@ -381,7 +381,8 @@ CI ran six simulations at once on two cores
    ngspice reports elapsed time as its analysis time, so the CPU table over-counted as well. The Makefile
    now starts as many runs as the machine has cores and no more than its memory holds at 3.5 GB a
    whole-macro run (six in 24 GB). The clean-clone CI run of commit a6c1106, held to two cores with
-   ``taskset -c 0,1`` and an empty HOME, is recorded in the README.
+   ``taskset -c 0,1`` and an empty HOME, ran from 10:03 to 11:40 UTC (97 minutes) and ended with exit 0, its CPU table
+   totalling 178.24 minutes, so a two-core machine ends CI within its 120 minutes.
 
 The CI run's ngspice CPU is over its 150-minute budget
    The clean-clone CI runs of the drawn column took 228 and 247 CPU-minutes of analysis, and that of

@@ -210,7 +210,7 @@ def write1_margins(run, limits):
     folders, conditions = sample_folders(run, limits, "write1_margin_mean")
     margins = []
     for folder in folders:
-        path = os.path.join(folder, "run.log")
+        path = os.path.join(folder, "command.log")
         margins.append(figure(read_figures(path), "write1_margin_mv", path))
     margins = np.array(margins)
     mean = margins.mean()
@@ -252,14 +252,14 @@ def worst_butterfly(run, limits):
     folders, conditions = sample_folders(run, limits, "read_snm_mean")
     margins = {}
     for folder in folders:
-        path = os.path.join(folder, "post.log")
+        path = os.path.join(folder, "command.log")
         margins[folder] = figure(read_figures(path), "read_snm_mv", path)
     folder = worst(margins, highest=False)
     curve_qb, curve_q = bitcell_post.read_butterfly(os.path.join(folder, "butterfly.txt"))
     squares = snm_squares(curve_qb, curve_q)
     side = min(square[2] for square in squares)
     if abs(1000 * side - margins[folder]) > 0.011:
-        raise DataError(f"{folder}: butterfly gives {1000 * side:.2f} mV, post.log {margins[folder]:.2f} mV")
+        raise DataError(f"{folder}: butterfly gives {1000 * side:.2f} mV, command.log {margins[folder]:.2f} mV")
     sample = int(SAMPLE_FOLDER.match(os.path.basename(folder))["sample"])
     return {"curve_qb": curve_qb, "curve_q": curve_q, "squares": squares, "snm_mv": margins[folder],
             "sample": sample, "samples": len(folders), "conditions": conditions}

@@ -47,11 +47,10 @@ def write_butterfly(path, qb_trip, q_trip, points=811):
 def write_sample(folder, margin, qb_trip):
     folder.mkdir(parents=True)
     log = (CASES / "datasheet_bitcell_sample.log").read_text()
-    (folder / "run.log").write_text(log.replace("809.463", f"{margin}"))
     write_butterfly(folder / "butterfly.txt", qb_trip, 0.9)
     curve_qb, curve_q = bitcell_post.read_butterfly(folder / "butterfly.txt")
     snm = 1000 * bitcell_post.static_noise_margin(curve_qb, curve_q)
-    (folder / "post.log").write_text(f"read_snm_mv = {snm:.2f}\n")
+    (folder / "command.log").write_text(log.replace("809.463", f"{margin}") + f"read_snm_mv = {snm:.2f}\n")
 
 
 def make_run(root, values="datasheet_values.csv", trips=(0.7, 0.8, 0.75, 0.85), flops=True):
@@ -185,7 +184,7 @@ def test_write1_missing_sample_fails(tmp_path):
 
 def test_write1_missing_figure_fails(tmp_path):
     folders = make_run(tmp_path)
-    log = Path(folders[0]) / "spec" / "bitcell" / "tt_temp_-40_vdd_1.62_sample_2" / "run.log"
+    log = Path(folders[0]) / "spec" / "bitcell" / "tt_temp_-40_vdd_1.62_sample_2" / "command.log"
     log.write_text(log.read_text().replace("write1_margin_mv = 810.0", ""))
     with pytest.raises(datasheet_plots.DataError, match="write1_margin_mv"):
         datasheet_plots.write1_margins(datasheet_plots.Run(folders), limits())
@@ -228,11 +227,11 @@ def test_lowest_butterfly_both_orders(tmp_path, trips, sample):
     assert data["samples"] == 4
 
 
-def test_butterfly_disagreeing_with_post_log_fails(tmp_path):
+def test_butterfly_disagreeing_with_its_log_fails(tmp_path):
     folders = make_run(tmp_path)
     folder = Path(folders[0]) / "spec" / "bitcell" / "tt_temp_-40_vdd_1.62_sample_1"
     write_butterfly(folder / "butterfly.txt", 0.6, 0.9)
-    with pytest.raises(datasheet_plots.DataError, match="post.log"):
+    with pytest.raises(datasheet_plots.DataError, match="command.log"):
         datasheet_plots.worst_butterfly(datasheet_plots.Run(folders), limits())
 
 

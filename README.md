@@ -38,61 +38,63 @@ columns. The other blocks are simulated from their schematics with estimated wir
 ## Results
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit 021e5d9 (Fri Dec 25 23:22 UTC to Sat Dec 26
-00:00 UTC 2026, exit 0), read from its `spec/values.csv` files and run logs. The whole-macro benches and the column read
-simulate the drawn column as its capacitance extraction in every column (marked extracted); the other
-blocks, and the bitcell, row decoder and hold benches, are schematics with estimated wire loads. The
-model bench simulates the extracted column's read path beside its own block runs. The sequencer figures
-come from an Icarus simulation of the RTL and from the stock OpenROAD flow.
+configurations that `.ci/run` made on a clean clone of commit a6c1106, held to two cores with an empty
+HOME (Sat Dec 26 10:03 UTC to 11:40 UTC 2026, exit 0), read from its `spec/values.csv` files and run logs.
+The whole-macro benches and the column read simulate the drawn column as its capacitance extraction in
+every column (marked extracted); the other blocks, and the bitcell, row decoder and hold benches, are
+schematics with estimated wire loads. The model bench simulates the extracted column's read path beside
+its own block runs. The sequencer figures come from an Icarus simulation of the RTL and from the stock
+OpenROAD flow.
 
 | figure | tt | worst corner | limit | netlist | bench |
 |---|---|---|---|---|---|
 | bit errors, checkerboard over its inverse and back at 50 MHz | 0 | 0 | 0 | extracted | march |
-| bit errors at 1.5 V (stretch) | 0 | | 0 | extracted | march |
-| read access, clock edge to Q | 3.70 ns | 5.89 ns at ss_hot | 8 ns | extracted | access |
+| bit errors at 1.5 V (stretch) | 0 |  | 0 | extracted | march |
+| read access, clock edge to Q | 3.94 ns | 5.89 ns at ss_hot | 8 ns | extracted | access |
 | errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | extracted | access |
-| far-cell VGND rise, all-zero row read | 20.5 mV | 25.6 mV at ff_hot | 50 mV | extracted | access |
-| read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 447.7, 8.1, 415.3 mV | | 80 mV | schematic | bitcell |
-| write-1 margin, same samples: mean, sigma, mean - 4 sigma | 815.0, 17.8, 743.8 mV | | 100 mV | schematic | bitcell |
-| write 0 over 1 with the macro's edge order | writes | writes at every corner | writes | schematic | bitcell |
+| errors after an idle edge with WE, another address and inverse data | 0 | 0 | 0 | extracted | access |
+| far-cell VGND rise, all-zero row read | 20.0 mV | 25.7 mV at ff_hot | 50 mV | extracted | access |
+| read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 447.7, 8.1, 415.3 mV |  | 80 mV | schematic | bitcell |
+| write-1 margin under the macro's write pulse, same samples: mean, sigma, mean - 4 sigma | 878.0, 14.6, 819.5 mV |  | 100 mV | schematic | bitcell |
+| write-1 margin at fs_cold, 50 samples: lowest |  | 778.5 mV at fs_cold | 100 mV each | schematic | bitcell |
+| write 0 over 1 with the macro's edge order and pulse | writes | writes at every corner | writes | schematic | bitcell |
 | wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | extracted | wake |
 | cells holding a wrong value after wakes from collapsed VDDP and after a sleep entered on a write | 0 | 0 | 0 | extracted | wake |
 | cells in the other 15 rows, and a read, wrong after a reset in a write | 0 | 0 | 0 | extracted | wake |
-| far VGND falls before far WL in that reset | 0.31 ns | 0.25 ns at ff_hot | 0.05 ns | extracted | wake |
-| first periphery clock edge after the clamps' ISO falls, at the wake | 18.80 ns | 18.32 ns at ss_hot | 0.05 ns | extracted | wake |
-| READY's rise less the clamps' ISO fall at that wake (stretch) | -0.75 ns | -1.06 ns at ss_hot | | extracted | wake |
-| sleep current, settled, CLK running at 50 MHz | 1.70 uA | 4.87 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
-| sleep current, CLK stopped for 200 us (stretch) | 0.0078 uA | 2.62 uA at ff_hot | | extracted | sleep |
-| VDDP in power-down, settled | 0.16 V | 0.58 V at ss_hot | | extracted | sleep |
-| power, alternating write and read of the checkerboard at 50 MHz | 362.9 uW | | 300 uW | extracted | power |
-| highest write-0 bitline while VGND is high | 34.7 mV | 40.4 mV at ff_hot | 100 mV | extracted | march |
-| far written-0 cell's QB at 90% before its WL falls | 3.53 ns | 2.97 ns at ff_hot | 0.05 ns | extracted | march |
-| far written-1 cell's QB at 10% before its VGND falls | 1.60 ns | 1.22 ns at fs_cold | 0.05 ns | extracted | march |
-| narrowest order separation (precharge after WDEN, far column) | 0.125 ns | 0.083 ns at fs_cold | 0.05 ns | extracted | march |
-| self-timed cycle end, edge to bitline back at 90% | 7.43 ns | 11.01 ns at ss_hot | 12 ns | extracted | march |
-| column read margin, far '0' under 15 '1' cells, 50 samples | | 2.76 ns at fs_cold | 0.05 ns | extracted | column_read |
+| far VGND falls before far WL in that reset | 0.32 ns | 0.25 ns at ff_hot | 0.05 ns | extracted | wake |
+| first periphery clock edge after the clamps' ISO falls, at the wake | 18.87 ns | 18.37 ns at ss_hot | 0.05 ns | extracted | wake |
+| READY's rise less the clamps' ISO fall at that wake (stretch) | -0.72 ns | -1.12 ns at ss_hot |  | extracted | wake |
+| sleep current, settled, CLK running at 50 MHz | 2.06 uA | 5.38 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
+| sleep current, CLK stopped for 200 us (stretch) | 0.0078 uA | 2.64 uA at ff_hot |  | extracted | sleep |
+| VDDP in power-down, settled | 0.16 V | 0.55 V at ss_hot |  | extracted | sleep |
+| power, alternating write and read of the checkerboard at 50 MHz | 344.0 uW |  | 300 uW | extracted | power |
+| highest write-0 bitline while VGND is high | 33.9 mV | 39.8 mV at ff_hot | 100 mV | extracted | march |
+| far written-0 cell's QB at 90% before its WL falls | 3.38 ns | 2.99 ns at ff_hot | 0.05 ns | extracted | march |
+| far written-1 cell's QB at 10% before its VGND falls | 1.57 ns | 1.24 ns at fs_cold | 0.05 ns | extracted | march |
+| narrowest order separation (precharge after WDEN, far column) | 0.254 ns | 0.124 ns at fs_cold | 0.05 ns | extracted | march |
+| self-timed cycle end, edge to bitline back at 90% | 7.37 ns | 10.91 ns at ss_hot | 12 ns | extracted | march |
+| column read margin, far '0' under 15 '1' cells, 50 samples |  | 2.60 ns at fs_cold | 0.05 ns | extracted | column_read |
 | VGND drop of a row written all 0 | 47.2 mV | 109.9 mV at sf_cold | 150 mV | schematic | row_decoder |
-| input delay less CLKP insertion delay, both edges | 0.75 ns | 0.63 ns at ff_hot | above 0 | schematic | hold |
-| sequencer testbench failures and unknown outputs after reset | 0 and 0 | | 0 | RTL | sequencer_sim |
-| model read access against the simulated column | 3.17% | 3.72% at sf_cold | 15% | model and extracted | model |
-| sequencer routed: violations, worst setup and hold slack, slow and fast corners, 5% derate | 0, 12.972 ns, 0.152 ns | | 0, 0 ns, 0 ns | routed | sequencer_flow |
-| 256 kit dfxtp_1 flops holding data, CLK at 50 MHz | 175.2 uA | 222.1 uA at ff_hot | | schematic | flops |
-| the same flops, CLK stopped | 0.0022 uA | 0.60 uA at ff_hot | | schematic | flops |
+| input delay less clock insertion delay, latches and clock gates, both edges | 0.14 ns | 0.11 ns at ff_hot | above 0 | schematic | hold |
+| sequencer testbench failures and unknown outputs after reset | 0 and 0 |  | 0 | RTL | sequencer_sim |
+| model read access against the simulated column | 2.92% | 3.92% at sf_cold | 15% | model and extracted | model |
+| sequencer routed: violations, worst setup and hold slack, slow and fast corners, 5% derate | 0, 12.763 ns, 0.141 ns |  | 0, 0 ns, 0 ns | routed | sequencer_flow |
+| 256 kit dfxtp_1 flops holding data, CLK at 50 MHz | 175.2 uA | 222.1 uA at ff_hot |  | schematic | flops |
+| the same flops, CLK stopped | 0.0022 uA | 0.60 uA at ff_hot |  | schematic | flops |
 
-The power bench gives each block's share at tt: columns 116.6 uW, timing block (with the input latches'
-clock buffer) 98.9 uW, row decoder and power switch together 76.4 uW, input latches 62.8 uW, sequencer
-8.1 uW. Over the supply range at tt the power bench gives 290.1 uW at 1.62 V to 446.5 uW at 1.98 V
-(`doc/power_sweep.csv`, from `make power-sweep` run outside CI on the tree of commit 021e5d9; the 1.8 V
-point equals the CI run's). The CI run's ngspice analysis took 149.66 CPU-minutes by the table that
-`.ci/run` printed, against a budget of 150. The clean-clone CI run of the next commit, 2d4b09c (Sat Dec 26
-00:11 to 00:51 UTC, exit 0), ran the same decks, gave every figure the same to the last digit and took
-157.65 CPU-minutes, so the budget is not held (see `signoff/pending`).
+The power bench gives each block's share at tt: columns 112.4 uW, timing block
+94.2 uW, row decoder and power switch together 75.6 uW, input latches
+46.4 uW, sequencer with its two clock gates 15.4 uW. The active power row stays open
+(`signoff/pending`); its attempts are in `doc/design_notes.rst`. Over the supply range the power bench gave
+290.1 uW at 1.62 V to 446.5 uW at 1.98 V (`doc/power_sweep.csv`, from `make power-sweep` run outside CI
+on the tree of commit 021e5d9, before the clock gates and the sense header went in), and it was not run
+again. The CI run's ngspice analysis took 178.24 CPU-minutes by the table that `.ci/run` printed, against a
+budget of 150 (see `signoff/pending`).
 
-In power-down with CLK running, the macro draws 1.5 to 4.9 uA, well under the 150 to 222 uA of the 256
-kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0034 to 2.6 uA,
-while those flops leak only 0.0006 to 0.6 uA in the kit's netlists, which carry no junction areas. At
--40 C and tt the macro's figure with CLK stopped was still moving by up to 2.9% over the last 20 us of
-its 200 us pause.
+In power-down with CLK running, the macro draws 1.8 to 5.4 uA, well under the 150 to 222 uA of the 256
+kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0034 to 2.6363 uA,
+while those flops leak only 0.0006 to 0.5992 uA in the kit's netlists, which carry no junction areas. The
+macro's figure with CLK stopped was still moving by up to 3.4% over the last 20 us of its 200 us pause.
 
 The model's access time over the whole supply and temperature range at tt is in `doc/model_sweep.csv`
 and `doc/model_access.png`. Both come from the model bench run at five supplies and five temperatures,

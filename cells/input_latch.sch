@@ -6,12 +6,13 @@ S {}
 E {}
 C {ipin.sym} 0 -80 0 0 {name=p1 lab=PIN}
 C {ipin.sym} 0 225 0 0 {name=p2 lab=CK}
+C {ipin.sym} 0 300 0 0 {name=p8 lab=CKB}
 C {opin.sym} 3700 -120 0 0 {name=p3 lab=DL}
 C {opin.sym} 3700 225 0 0 {name=p4 lab=DLB}
 C {iopin.sym} 0 40 0 1 {name=p5 lab=VDDP}
 C {iopin.sym} 0 0 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 420 0 1 {name=p7 lab=VSS}
-T {local clock} 160 -200 0 0 0.3 0.3 {}
+T {clock pair} 160 -200 0 0 0.3 0.3 {}
 T {input gate and hold delay} 620 -200 0 0 0.3 0.3 {}
 T {master, open while CK is low} 1460 -200 0 0 0.3 0.3 {}
 T {slave, open while CK is high} 2460 -200 0 0 0.3 0.3 {}
@@ -20,30 +21,16 @@ N 0 0 3540 0 {lab=VDD}
 N 0 40 3520 40 {lab=VDDP}
 N 0 420 3540 420 {lab=VSS}
 N 300 480 2860 480 {lab=CKB}
-N 500 520 2840 520 {lab=CKD}
+N 500 520 2840 520 {lab=CK}
 C {lab_wire.sym} 1000 480 0 0 {name=l1 lab=CKB}
-C {lab_wire.sym} 1000 520 0 0 {name=l2 lab=CKD}
-N 220 70 220 40 {lab=VDDP}
-N 220 100 240 100 {lab=VDD}
-N 240 100 240 0 {lab=VDD}
-N 220 130 220 320 {lab=CKB}
-N 0 225 180 225 {lab=CK}
-N 180 100 180 350 {lab=CK}
-N 220 380 220 420 {lab=VSS}
-N 220 350 240 350 {lab=VSS}
-N 240 350 240 420 {lab=VSS}
-N 220 225 380 225 {lab=CKB}
-N 300 225 300 480 {lab=CKB}
-N 420 70 420 40 {lab=VDDP}
-N 420 100 440 100 {lab=VDD}
-N 440 100 440 0 {lab=VDD}
-N 420 130 420 320 {lab=CKD}
-N 380 100 380 350 {lab=CKB}
-N 420 380 420 420 {lab=VSS}
-N 420 350 440 350 {lab=VSS}
-N 440 350 440 420 {lab=VSS}
-N 420 225 500 225 {lab=CKD}
-N 500 225 500 520 {lab=CKD}
+C {lab_wire.sym} 1000 520 0 0 {name=l2 lab=CK}
+N 0 225 500 225 {lab=CK}
+N 500 225 500 520 {lab=CK}
+N 0 300 300 300 {lab=CKB}
+N 300 300 300 480 {lab=CKB}
+T {a pair of lines shared by every latch
+on the clock. CKB leads CK by a small
+inverter, so the master closes as CK rises} 140 -150 0 0 0.2 0.2 {}
 N 0 -80 640 -80 {lab=PIN}
 N 640 -80 640 350 {lab=PIN}
 N 640 100 680 100 {lab=PIN}
@@ -55,33 +42,35 @@ N 740 180 740 0 {lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=MPIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 720 130 720 150 {lab=HOLD_P}
 C {lab_wire.sym} 720 140 0 0 {name=l3 lab=HOLD_P}
-C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=MPSLOW W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 720 210 720 240 {lab=SLOW}
-C {sky130_fd_pr/nfet_01v8.sym} 700 270 0 0 {name=MNSLOW W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 720 300 720 320 {lab=HOLD_N}
-C {lab_wire.sym} 720 310 0 0 {name=l4 lab=HOLD_N}
+C {sky130_fd_pr/pfet_01v8.sym} 700 180 0 0 {name=MPSLOW W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 720 210 720 320 {lab=SLOW}
 C {sky130_fd_pr/nfet_01v8.sym} 700 350 0 0 {name=MNIN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 720 380 720 420 {lab=VSS}
-N 720 270 740 270 {lab=VSS}
 N 720 350 740 350 {lab=VSS}
-N 740 270 740 420 {lab=VSS}
+N 740 350 740 420 {lab=VSS}
 N 680 180 620 180 {lab=VSS}
 N 620 180 620 420 {lab=VSS}
-N 680 270 600 270 {lab=VDDP}
-N 600 270 600 40 {lab=VDDP}
-N 720 225 980 225 {lab=SLOW}
+N 720 225 960 225 {lab=SLOW}
 C {lab_wire.sym} 820 225 0 0 {name=l5 lab=SLOW}
-T {long and always on: they set the hold delay, so that
-the input arrives after the clock insertion delay at
-every corner, and no gate of theirs switches} 760 -150 0 0 0.2 0.2 {}
-T {minimum: fast edges into the master} 960 -40 0 0 0.2 0.2 {}
+T {each input edge passes one long, always-on PMOS,
+which sets the hold delay at every corner. An NMOS
+limiter would form its channel on every edge, at
+twice the energy for each nanosecond of delay} 760 -150 0 0 0.2 0.2 {}
 N 1020 70 1020 40 {lab=VDDP}
 N 1020 100 1040 100 {lab=VDD}
-N 1040 100 1040 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPFAST W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-N 1020 130 1020 320 {lab=DELAY}
-N 980 100 980 350 {lab=SLOW}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MNFAST W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 1040 180 1040 0 {lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MPDEL W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 130 1020 150 {lab=DEL_P}
+C {lab_wire.sym} 1020 140 0 0 {name=l18 lab=DEL_P}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 180 0 0 {name=MPDSLOW W=0.42 L=1.7 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 1020 180 1040 180 {lab=VDD}
+N 980 180 940 180 {lab=VSS}
+N 940 180 940 420 {lab=VSS}
+N 1020 210 1020 320 {lab=DELAY}
+N 960 100 960 350 {lab=SLOW}
+N 960 100 980 100 {lab=SLOW}
+N 960 350 980 350 {lab=SLOW}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MNDEL W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1020 380 1020 420 {lab=VSS}
 N 1020 350 1040 350 {lab=VSS}
 N 1040 350 1040 420 {lab=VSS}
@@ -91,14 +80,10 @@ N 1620 70 1620 40 {lab=VDDP}
 N 1620 100 1640 100 {lab=VDD}
 N 1620 180 1640 180 {lab=VDD}
 N 1640 180 1640 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MPCKB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=MNCKB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MPCKD W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 400 350 0 0 {name=MNCKD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPMPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPMPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1620 130 1620 150 {lab=MPASS_P}
 C {lab_wire.sym} 1620 140 0 0 {name=l7 lab=MPASS_P}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 180 0 0 {name=MPMPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 180 0 0 {name=MPMPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1620 210 1620 240 {lab=MASTER}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 270 0 0 {name=MNMPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 1620 300 1620 320 {lab=MPASS_N}
@@ -111,8 +96,8 @@ N 1640 270 1640 420 {lab=VSS}
 N 1580 100 1520 100 {lab=DELAY}
 N 1580 350 1520 350 {lab=DELAY}
 N 1520 100 1520 350 {lab=DELAY}
-N 1580 180 1540 180 {lab=CKD}
-N 1540 180 1540 520 {lab=CKD}
+N 1580 180 1540 180 {lab=CK}
+N 1540 180 1540 520 {lab=CK}
 N 1580 270 1560 270 {lab=CKB}
 N 1560 270 1560 480 {lab=CKB}
 N 1620 225 1920 225 {lab=MASTER}
@@ -121,7 +106,7 @@ N 1920 70 1920 40 {lab=VDDP}
 N 1920 100 1940 100 {lab=VDD}
 N 1920 180 1940 180 {lab=VDD}
 N 1940 180 1940 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPMINV W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 100 0 0 {name=MPMINV W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 350 0 0 {name=MNMINV W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MPMHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 1920 130 1920 150 {lab=MHOLD_P}
@@ -141,8 +126,8 @@ N 1880 350 1820 350 {lab=MASTER_B}
 N 1820 100 1820 350 {lab=MASTER_B}
 N 1880 180 1840 180 {lab=CKB}
 N 1840 180 1840 480 {lab=CKB}
-N 1880 270 1860 270 {lab=CKD}
-N 1860 270 1860 520 {lab=CKD}
+N 1880 270 1860 270 {lab=CK}
+N 1860 270 1860 520 {lab=CK}
 N 1920 225 2180 225 {lab=MASTER}
 N 2220 70 2220 40 {lab=VDDP}
 N 2220 100 2240 100 {lab=VDD}
@@ -161,10 +146,10 @@ N 2620 70 2620 40 {lab=VDDP}
 N 2620 100 2640 100 {lab=VDD}
 N 2620 180 2640 180 {lab=VDD}
 N 2640 180 2640 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPSPASS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MPSPASS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2620 130 2620 150 {lab=SPASS_P}
 C {lab_wire.sym} 2620 140 0 0 {name=l13 lab=SPASS_P}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=MPSPASSE W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 180 0 0 {name=MPSPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2620 210 2620 240 {lab=SLAVE}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 270 0 0 {name=MNSPASSE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 2620 300 2620 320 {lab=SPASS_N}
@@ -179,16 +164,16 @@ N 2580 350 2520 350 {lab=MASTER_B}
 N 2520 100 2520 350 {lab=MASTER_B}
 N 2580 180 2540 180 {lab=CKB}
 N 2540 180 2540 480 {lab=CKB}
-N 2580 270 2560 270 {lab=CKD}
-N 2560 270 2560 520 {lab=CKD}
+N 2580 270 2560 270 {lab=CK}
+N 2560 270 2560 520 {lab=CK}
 N 2620 225 2920 225 {lab=SLAVE}
 C {lab_wire.sym} 2700 225 0 0 {name=l15 lab=SLAVE}
 N 2920 70 2920 40 {lab=VDDP}
 N 2920 100 2940 100 {lab=VDD}
 N 2920 180 2940 180 {lab=VDD}
 N 2940 180 2940 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MPSINV W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 350 0 0 {name=MNSINV W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=MPSINV W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 350 0 0 {name=MNSINV W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=MPSHOLD W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 2920 130 2920 150 {lab=SHOLD_P}
 C {lab_wire.sym} 2920 140 0 0 {name=l16 lab=SHOLD_P}
@@ -205,8 +190,8 @@ N 2940 270 2940 420 {lab=VSS}
 N 2880 100 2820 100 {lab=DL}
 N 2880 350 2820 350 {lab=DL}
 N 2820 100 2820 350 {lab=DL}
-N 2880 180 2840 180 {lab=CKD}
-N 2840 180 2840 520 {lab=CKD}
+N 2880 180 2840 180 {lab=CK}
+N 2840 180 2840 520 {lab=CK}
 N 2880 270 2860 270 {lab=CKB}
 N 2860 270 2860 480 {lab=CKB}
 N 2920 225 3180 225 {lab=SLAVE}
@@ -229,10 +214,10 @@ N 3360 -120 3700 -120 {lab=DL}
 N 3520 70 3520 40 {lab=VDDP}
 N 3520 100 3540 100 {lab=VDD}
 N 3540 100 3540 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MPCOMP W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 100 0 0 {name=MPCOMP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 N 3520 130 3520 320 {lab=DLB}
 N 3480 100 3480 350 {lab=DL}
-C {sky130_fd_pr/nfet_01v8.sym} 3500 350 0 0 {name=MNCOMP W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 350 0 0 {name=MNCOMP W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 3520 380 3520 420 {lab=VSS}
 N 3520 350 3540 350 {lab=VSS}
 N 3540 350 3540 420 {lab=VSS}

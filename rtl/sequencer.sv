@@ -8,7 +8,9 @@ module sequencer (
     output logic CLKW,
     output logic READY,
     output logic ISO,
-    output logic PWR_B
+    output logic PWR_B,
+    output logic CLKP_B,
+    output logic CLKW_B
 );
 
     logic sync_stage;
@@ -22,9 +24,15 @@ module sequencer (
     logic we_late;
     logic access_enable;
     logic write_enable;
+    logic periphery_clock;
+    logic periphery_clock_b;
+    logic data_clock;
+    logic data_clock_b;
 
-    // reset synchroniser on the free-running clock
-    always_ff @(posedge CLK or negedge RST_N)
+    // reset synchroniser
+    // It runs on the state clock, which a low rst_sync_n holds open, so that it
+    // stops with the state flops once the state holds.
+    always_ff @(posedge state_clk or negedge RST_N)
         if (!RST_N) begin
             sync_stage <= 1'b0;
             rst_sync_n <= 1'b0;
@@ -34,10 +42,12 @@ module sequencer (
         end
 
     // state clock gate
-    // The latch of this gate watches SLEEP in deep power-down, so the state
-    // flops take no clock edge until an edge samples SLEEP low. Reset keeps
-    // the gate open, so that PWR_B reaches its reset value from any state.
-    assign state_enable = ~(PWR_B & SLEEP & rst_sync_n);
+    // The latch of this gate watches SLEEP in deep power-down and in steady
+    // activity, the two states that hold while SLEEP does, so the state flops
+    // take an edge only while the state changes. Reset keeps the gate open, so
+    // that PWR_B reaches its reset value from any state.
+    assign state_enable = ~rst_sync_n
+                        | (SLEEP ? ~PWR_B : ~(ready_state & ~iso_state & ~PWR_B));
 
     sky130_fd_sc_hd__dlclkp_1 state_gate (
         .CLK (CLK),
@@ -90,18 +100,60 @@ module sequencer (
     // CLKP runs on an access only, and CLKW, for the data latches, on a write
     // only, so that an idle edge reaches nothing in the periphery.
     assign access_enable = READY & ce_late;
-    assign write_enable = access_enable & we_late;
 
-    sky130_fd_sc_hd__dlclkp_2 periphery_gate (
-        .CLK (CLK),
-        .GATE(access_enable),
-        .GCLK(CLKP)
+    // The write enable keeps the kit's smallest AND, whose delay the flow's
+    // hold check on WE needs, since it can't buffer WE ahead of its delay cell.
+    sky130_fd_sc_hd__and2_0 write_and (
+        .A(access_enable),
+        .B(we_late),
+        .X(write_enable)
     );
 
-    sky130_fd_sc_hd__dlclkp_2 data_gate (
+    sky130_fd_sc_hd__dlclkp_1 periphery_gate (
+        .CLK (CLK),
+        .GATE(access_enable),
+        .GCLK(periphery_clock)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 data_gate (
         .CLK (CLK),
         .GATE(write_enable),
-        .GCLK(CLKW)
+        .GCLK(data_clock)
+    );
+
+    // latch clock pairs
+    // Each gated clock runs along its latches as a pair of lines, so that no
+    // latch needs clock inverters of its own. The inverse leads the true line
+    // by one small inverter, as a local inverter pair would. The true line is
+    // an inverter pair, not a buffer, which the flow would remove.
+    sky130_fd_sc_hd__clkinv_1 periphery_lead (
+        .A(periphery_clock),
+        .Y(periphery_clock_b)
+    );
+
+    sky130_fd_sc_hd__clkinv_2 periphery_drive (
+        .A(periphery_clock_b),
+        .Y(CLKP)
+    );
+
+    sky130_fd_sc_hd__clkinv_2 periphery_invert (
+        .A(periphery_clock),
+        .Y(CLKP_B)
+    );
+
+    sky130_fd_sc_hd__clkinv_1 data_lead (
+        .A(data_clock),
+        .Y(data_clock_b)
+    );
+
+    sky130_fd_sc_hd__clkinv_2 data_drive (
+        .A(data_clock_b),
+        .Y(CLKW)
+    );
+
+    sky130_fd_sc_hd__clkinv_2 data_invert (
+        .A(data_clock),
+        .Y(CLKW_B)
     );
 
 endmodule

@@ -17,6 +17,20 @@ module sky130_fd_sc_hd__dlclkp_2 (input CLK, input GATE, output GCLK);
     assign GCLK = CLK & enable;
 endmodule
 
+// gate of the write enable, behaviour of the kit cell
+module sky130_fd_sc_hd__and2_0 (input A, input B, output X);
+    assign X = A & B;
+endmodule
+
+// clock inverters, behaviour of the kit cells
+module sky130_fd_sc_hd__clkinv_1 (input A, output Y);
+    assign Y = ~A;
+endmodule
+
+module sky130_fd_sc_hd__clkinv_2 (input A, output Y);
+    assign Y = ~A;
+endmodule
+
 // delay cell, behaviour of the kit cell
 module sky130_fd_sc_hd__dlygate4sd1_1 (input A, output X);
     assign #0.1 X = A;
@@ -86,12 +100,13 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     reg WE = 1'b0;
     reg [3:0] A = 4'd0;
     reg [15:0] D = 16'h0000;
-    wire CLKP, CLKW, READY, ISO, PWR_B;
+    wire CLKP, CLKW, CLKP_B, CLKW_B, READY, ISO, PWR_B;
     wire [15:0] Q;
 
     sequencer dut (
         .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .CE(CE), .WE(WE),
-        .CLKP(CLKP), .CLKW(CLKW), .READY(READY), .ISO(ISO), .PWR_B(PWR_B)
+        .CLKP(CLKP), .CLKW(CLKW), .READY(READY), .ISO(ISO), .PWR_B(PWR_B),
+        .CLKP_B(CLKP_B), .CLKW_B(CLKW_B)
     );
 
     liven_bank_model #(.PERIOD(PERIOD)) bank (
@@ -176,6 +191,7 @@ module tb_sequencer #(parameter integer CYCLES = 20000, parameter integer SEED =
     task automatic check_outputs;
         begin
             check_known;
+            if (CLKP_B !== ~CLKP || CLKW_B !== ~CLKW) fail("inverted latch clock");
             if (READY !== expect_ready) fail("READY");
             if (ISO !== expect_iso)     fail("ISO");
             if (PWR_B !== expect_pwr_b) fail("PWR_B");

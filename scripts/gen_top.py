@@ -20,8 +20,8 @@ ROW_LINES = ["WLEN", "VGEN"]
 ROW_SECTION_OHM = 2.7
 ROW_SECTION_FF = 0.6
 
-# latch clocks along the input latches on an estimated 3 um latch pitch: CLKP past WE and the address
-# latches, CLKW past the 16 data latches
+# latch clocks along the input latches on an estimated 3 um latch pitch: CLKP and CLKP_B past WE and the
+# address latches, CLKW and CLKW_B past the 16 data latches
 CONTROL_LATCHES = ["WE"] + [f"A{bit}" for bit in range(ADDRESS_BITS)]
 DATA_LATCHES = [f"D{bit}" for bit in range(COLUMNS)]
 LATCH_SECTION_OHM = 2.7
@@ -38,9 +38,13 @@ def ports():
 
 
 
-def latch_clock(name):
-    """The tap of the latch clock line at the input latch of pin name."""
-    line = "CLKP" if name in CONTROL_LATCHES else "CLKW"
+def latch_line(name):
+    return "CLKP" if name in CONTROL_LATCHES else "CLKW"
+
+
+def latch_clock(name, inverted=False):
+    """The tap of the latch clock line, or of its inverse, at the input latch of pin name."""
+    line = latch_line(name) + ("_B" if inverted else "")
     return f"{line}_{name}"
 
 
@@ -67,7 +71,7 @@ def body():
     """The lines inside the top level, with its ports as net names."""
     out = []
     out.append("* power-mode sequencer with the periphery clock gates, and power switch, always on")
-    out.append("XSEQUENCER CLK RST_N SLEEP CE WE CLKP CLKW READY ISO_SEQ PWR_B VDD VSS sequencer")
+    out.append("XSEQUENCER CLK RST_N SLEEP CE WE CLKP CLKW READY ISO_SEQ PWR_B CLKP_B CLKW_B VDD VSS sequencer")
     out.append("XPOWER PWR_B ISO_SEQ VDDP ISO ISO_B VDD VSS power_switch")
     out.append("")
 
@@ -77,15 +81,18 @@ def body():
     out.append("XTIMING CLKP VDDP WE_L WE_LB ISO ISO_B CK PCH_B WLEN VGEN WDEN SAE SAE_B VDDP VDD VSS timing")
     out.append("")
 
-    out.append("* input latches, WE and the address on CLKP, the data on CLKW")
+    out.append("* input latches, WE and the address on CLKP, the data on CLKW, each with its inverse")
     for name in CONTROL_LATCHES + DATA_LATCHES:
-        clock = latch_clock(name)
-        out.append(f"XLATCH{name} {name} {clock} {name}_L {name}_LB VDDP VDD VSS input_latch")
+        clocks = f"{latch_clock(name)} {latch_clock(name, inverted=True)}"
+        out.append(f"XLATCH{name} {name} {clocks} {name}_L {name}_LB VDDP VDD VSS input_latch")
     out.append("")
 
     out.append("* latch clock lines, estimated")
-    for line, names in (("CLKP", CONTROL_LATCHES), ("CLKW", DATA_LATCHES)):
-        out += ladder(line, [latch_clock(name) for name in names], LATCH_SECTION_OHM, LATCH_SECTION_FF)
+    for names in (CONTROL_LATCHES, DATA_LATCHES):
+        for inverted in (False, True):
+            line = latch_line(names[0]) + ("_B" if inverted else "")
+            taps = [latch_clock(name, inverted) for name in names]
+            out += ladder(line, taps, LATCH_SECTION_OHM, LATCH_SECTION_FF)
     out.append("")
 
     out.append("* lines across the columns, estimated, column 0 nearest the timing block")

@@ -28,12 +28,14 @@ def test_latches_on_their_gated_clocks():
     latches = {name[len("XLATCH"):]: nodes for name, (nodes, cell) in found.items() if cell == "input_latch"}
     assert sorted(latches) == sorted(["WE", "A0", "A1", "A2", "A3"] + [f"D{bit}" for bit in range(16)])
     for pin, nodes in latches.items():
+        line = "CLKW" if pin.startswith("D") else "CLKP"
         assert nodes[0] == pin
-        assert root_of(nodes[1]) == ("CLKW" if pin.startswith("D") else "CLKP")
+        assert root_of(nodes[1]) == line
+        assert root_of(nodes[2]) == line + "_B"
 
 
-def test_every_latch_has_its_own_tap():
-    taps = [nodes[1] for nodes, cell in instances().values() if cell == "input_latch"]
+def test_every_latch_has_its_own_taps():
+    taps = [tap for nodes, cell in instances().values() if cell == "input_latch" for tap in nodes[1:3]]
     assert len(set(taps)) == len(taps)
 
 
@@ -51,4 +53,6 @@ def test_sequencer_ports_follow_the_rtl():
     assert dict(zip(ports, nodes))["CE"] == "CE"
     assert dict(zip(ports, nodes))["WE"] == "WE"
     assert dict(zip(ports, nodes))["CLKW"] == "CLKW"
+    assert dict(zip(ports, nodes))["CLKP_B"] == "CLKP_B"
+    assert dict(zip(ports, nodes))["CLKW_B"] == "CLKW_B"
     assert nodes[-2:] == ["VDD", "VSS"]

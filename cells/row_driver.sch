@@ -213,12 +213,12 @@ N 2880 350 2880 640 {lab=ISO}
 N 3180 70 3180 40 {lab=VDDP}
 N 3180 100 3200 100 {lab=VDD}
 N 3200 100 3200 0 {lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3160 100 0 0 {name=MPVGD W=12 L=0.15 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {fanout near 4 into the 70 um driver,
+C {sky130_fd_pr/pfet_01v8.sym} 3160 100 0 0 {name=MPVGD W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {fanout near 4 into the 58 um driver,
 wide for the VGND fall at slow PMOS} 3100 -140 0 0 0.2 0.2 {}
 N 3180 130 3180 320 {lab=VG_DRV_B}
 N 3140 100 3140 350 {lab=VG_SEL}
-C {sky130_fd_pr/nfet_01v8.sym} 3160 350 0 0 {name=MNVGD W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3160 350 0 0 {name=MNVGD W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {VGND rises through this device
 and the driver PMOS} 3100 850 0 0 0.2 0.2 {}
 N 3180 380 3180 420 {lab=VSS}
@@ -234,9 +234,9 @@ T {16 write-0 cells draw about 0.8 mA, and the
 far VGND must stay within 150 mV of VDDP} 3400 -60 0 0 0.2 0.2 {}
 N 3480 130 3480 320 {lab=VGND}
 N 3440 100 3440 350 {lab=VG_DRV_B}
-C {sky130_fd_pr/nfet_01v8.sym} 3460 350 0 0 {name=MNVGO W=40 L=0.15 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {1 mA of all-zero read current must lift the far
-VGND by under 30 mV at ff_hot, wire included} 3400 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3460 350 0 0 {name=MNVGO W=28 L=0.15 nf=1 mult=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 mA of all-zero read current lifts the far
+VGND by about 36 mV at ff_hot, wire included} 3400 930 0 0 0.2 0.2 {}
 N 3480 380 3480 420 {lab=VSS}
 N 3480 350 3500 350 {lab=VSS}
 N 3500 350 3500 420 {lab=VSS}

@@ -20,9 +20,10 @@ set_load 0.02 [all_outputs]
 # synchroniser, so its removal check at the first stage is dropped.
 set_false_path -hold -from [get_ports RST_N]
 
-# CLKP and CLKW are the periphery clocks and get no output delay. Their
-# insertion delay against the input latches, and that of CE and WE against
-# the clock gates, is judged on transistors by the hold bench.
+# CLKP, CLKW and their inverses CLKP_B and CLKW_B are the periphery clock
+# lines and get no output delay. Their insertion delay against the input
+# latches, and that of CE and WE against the clock gates, is judged on
+# transistors by the hold bench.
 
 # 5% derate, early and late
 set_timing_derate -early 0.95

@@ -10,13 +10,6 @@ module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
     assign GCLK = CLK & enable;
 endmodule
 
-module sky130_fd_sc_hd__dlclkp_2 (input CLK, input GATE, output GCLK);
-    reg enable;
-    always_latch
-        if (!CLK) enable = GATE;
-    assign GCLK = CLK & enable;
-endmodule
-
 // gate of the write enable, behaviour of the kit cell
 module sky130_fd_sc_hd__and2_0 (input A, input B, output X);
     assign X = A & B;

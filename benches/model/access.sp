@@ -10,9 +10,12 @@ liven-bank model reference: read access of the far '0' on the extracted column, 
 VDD VDD 0 {supply}
 VBENCH VDD_BENCH 0 {supply}
 
-* macro clock, one rising edge, through the sequencer's clock gate with READY high
+* macro clock, one rising edge, through the sequencer's clock gate and line drivers with READY high
 VCLK CLK 0 PULSE(0 {supply} 1n 150p 150p 9.85n 20n)
-XGATE CLK VDD 0 0 VDD VDD CLKP sky130_fd_sc_hd__dlclkp_2
+XGATE CLK VDD 0 0 VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+XLEAD GCLK 0 0 VDD VDD GCLK_B sky130_fd_sc_hd__clkinv_1
+XDRIVE GCLK_B 0 0 VDD VDD CLKP sky130_fd_sc_hd__clkinv_2
+XINVERT GCLK 0 0 VDD VDD CLKP_B sky130_fd_sc_hd__clkinv_2
 
 * input latches and predecoders, settled for a read of row 15
 VHIGH HIGH_SOURCE 0 {supply}

@@ -31,9 +31,12 @@ XLOADPRE BL_LOAD VDD SO_LOAD VDD 0 precharge
 XLOADSENSE BL_LOAD VDD 0 SO_LOAD QLB_LOAD VDD VDD 0 sense
 XLOADWRITE BL_LOAD 0 0 VDD VDD VDD 0 write_driver
 
-* clock path: kit clock gate, timing block with the column_read bench's line loads
+* clock path: kit clock gate and line drivers, timing block with the column_read bench's line loads
 VCLK CLK 0 PULSE(0 {supply} 1n 150p 150p 9.85n 20n)
-XGATE CLK VDD 0 0 VDD VDD CLKP sky130_fd_sc_hd__dlclkp_2
+XGATE CLK VDD 0 0 VDD VDD GCLK sky130_fd_sc_hd__dlclkp_1
+XLEAD GCLK 0 0 VDD VDD GCLK_B sky130_fd_sc_hd__clkinv_1
+XDRIVE GCLK_B 0 0 VDD VDD CLKP sky130_fd_sc_hd__clkinv_2
+XINVERT GCLK 0 0 VDD VDD CLKP_B sky130_fd_sc_hd__clkinv_2
 XTIMING CLKP VDD 0 VDD 0 VDD CK PCH_B WLEN VGEN WDEN SAE SAE_B VDD VDD 0 timing
 CPCH_B PCH_B 0 37f
 CWDEN WDEN 0 13f

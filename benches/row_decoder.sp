@@ -270,8 +270,9 @@ meas tran read_vgnd max v(VGND_10_15) from=5n to=8.5n
 let read_vgnd_rise_mv = read_vgnd*1000
 echo "read_vgnd_rise_mv = $&read_vgnd_rise_mv"
 
-* far VGND of row 5 against 16 write-0 cells
-meas tran write_vgnd max v(VGND_5_15) from=9.5n to=11.5n
+* far VGND of row 5 against 16 write-0 cells, at the end of the pulse
+* The level is read as VGEN starts to fall, once every cell contends; its peak comes before that.
+meas tran write_vgnd find v(VGND_5_15) at=10.65n
 let write_vgnd_drop_mv = (vddp - write_vgnd)*1000
 echo "write_vgnd_drop_mv = $&write_vgnd_drop_mv"
 

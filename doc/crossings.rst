@@ -132,5 +132,8 @@ Not run
 -------
 
 The access, wake and power benches were not run at the crossings, nor any mismatch sample. The rows of
-the first table predate the clock gates and the sense header and were not run again. No crossing puts
+the first table predate the clock gates and the sense header and were not run again, and their write VGND
+drop was still read at the pulse's peak, which the row decoder bench now reads at its end. The march at
+the crossings predates the input latches' clock line pairs and the 28 um VGND pull-down, and was not run
+again either. No crossing puts
 sf or fs at 125 C, or ss or ff at -40 C and 1.98 V.

@@ -8,8 +8,8 @@ A read discharges one precharged bitline with the pull-down intact. A whole row 
 cell is ever half-selected. A power-down mode switches off the periphery supply through a PMOS header
 while the array keeps its data, and the wake-up is counted in clock cycles. No trim is used.
 
-Every figure below comes from the clean-clone CI run of commit a6c1106 (Sat Dec 26 10:03 UTC to 11:40 UTC
-2026, held to two cores, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its
+Every figure below comes from the clean-clone CI run of commit 4e75873 (Sat Dec 26 15:12 UTC to 15:51 UTC
+2026, eight cores, ``signoff run`` of ``signoff/liven_bank.toml`` and ``signoff/column.toml``), unless its
 text names another run. Each figure is marked as from the model, the schematic, or the extracted layout. In the
 benches marked extracted, all 16 columns are the capacitance extraction of the drawn column, and the
 other blocks are schematics with estimated wire loads.
@@ -18,10 +18,10 @@ Features
 --------
 
 - 16 words of 16 bits, one row a word, no column multiplexer
-- read access of 5.89 ns at ss_hot and 3.94 ns at tt, extracted column, against 8 ns
+- read access of 5.88 ns at ss_hot and 3.97 ns at tt, extracted column, against 8 ns
 - synchronous interface on the rising edge of CLK, 50 MHz
-- power-down with data retention, 1.8 to 5.4 uA with CLK running, and a wake-up of 3 cycles
-- 344 uW at tt with alternating write and read at 50 MHz (the specification's 300 uW is not met)
+- power-down with data retention, 0.90 to 4.08 uA with CLK running, and a wake-up of 3 cycles
+- 318.5 uW at tt with alternating write and read at 50 MHz (the specification's 300 uW is not met)
 - 1.62 V to 1.98 V, -40 C to 125 C, on the kit's 1.8 V devices under ordinary logic rules
 - power-mode sequencer on sky130_fd_sc_hd, routed with the stock OpenROAD flow
 
@@ -45,8 +45,9 @@ VDD, VSS   supply     1.62 V to 1.98 V
 
 An access is accepted when CE and READY are both 1 at the edge. Q is 0 in power-down. CE and WE each
 pass a kit delay cell into the sequencer's clock gates, so CLKP runs on an access only and CLKW, which
-clocks the 16 data latches, on a write only. Every input latch has a current-starved hold stage ahead
-of it, so data launched by a flop on the same CLK is captured in its own cycle.
+clocks the 16 data latches, on a write only. Each runs along its latches beside its inverse (CLKP_B,
+CLKW_B). Every input latch has two PMOS-limited hold stages ahead of it, so data launched by a flop on
+the same CLK is captured in its own cycle.
 
 Operating ranges
 ----------------
@@ -56,7 +57,7 @@ quantity            range                  note
 ==================  =====================  ================================================
 supply VDD          1.62 V to 1.98 V       one supply, the array on VDD, the periphery on VDDP
 temperature         -40 C to 125 C
-clock               up to 50 MHz           the self-timed cycle ends within 10.9 ns at ss_hot
+clock               up to 50 MHz           the self-timed cycle ends within 11.1 ns at ss_hot
 ==================  =====================  ================================================
 
 The five corners of CI are tt (1.8 V, 27 C), ss_hot and ff_hot (1.62 V and 1.98 V, 125 C), and
@@ -103,7 +104,7 @@ bitline back at 90%                                   7.37 ns
 
 The order separations in the march (WDEN after PCH_B, PCH_B after WDEN, VGND before WL, bitline before
 WL, sense before precharge, WL before precharge) are held to at least 0.05 ns at every corner, and the
-narrowest is 0.124 ns (precharge after WDEN) at fs_cold. At tt they move by up to 0.16 ns between the default
+narrowest is 0.154 ns (precharge after WDEN) at ff_hot. At tt they move by up to 0.16 ns between the default
 truncation tolerance and ``trtol=3`` (``doc/design_notes.rst``), so the narrowest are only partly
 resolved by the simulation.
 
@@ -180,9 +181,9 @@ drawn.
 Sleep current at each corner (extracted column) with CLK running at 50 MHz and with CLK stopped, beside
 256 kit sky130_fd_sc_hd__dfxtp_1 flops (schematic, the kit's cell netlist) with CLK running and stopped.
 The flops are simulated as one holding 0 and one holding 1, each scaled by 128. With CLK running the
-macro draws 41 to 85 times less. With CLK stopped the macro draws 0.0034 to 2.6363 uA and the flops, in
+macro draws 54 to 170 times less. With CLK stopped the macro draws 0.0033 to 2.6172 uA and the flops, in
 netlists that carry no junction areas, 0.0006 to 0.5992 uA: the flops leak less at every corner. The macro's
-figure with CLK stopped is the last 20 us of a 200 us pause, and it was still moving by up to 3.4%
+figure with CLK stopped is the last 20 us of a 200 us pause, and it was still moving by up to 2.5%
 against the 20 us before.
 
 Power breakdown
@@ -191,12 +192,12 @@ Power breakdown
 ================================  ========
 block (tt, 50 MHz)                power
 ================================  ========
-columns                           112.4 uW
+columns                           112.2 uW
 timing block                      94.2 uW
-row decoder and power switch      75.6 uW
-input latches                     46.4 uW
-sequencer, with its clock gates   15.4 uW
-total                             344.0 uW
+row decoder and power switch      72.7 uW
+input latches                     22.2 uW
+sequencer, with its clock gates   17.2 uW
+total                             318.5 uW
 ================================  ========
 
 Each block's share is its own supply current in the power bench (extracted column). The row decoder
@@ -248,9 +249,10 @@ the wake rows.
 Not characterised yet
 ---------------------
 
-- active power misses its 300 uW limit at 344.0 uW after six recorded attempts
-- the CI run's ngspice CPU is 178.24 minutes against a budget of 150
-- the order separations are resolved by the simulation only to about 0.16 ns
+- active power misses its 300 uW limit at 318.5 uW after nine recorded attempts
+- the CI run's ngspice CPU is 168.48 minutes against a budget of 150
+- the order separations are resolved by the simulation only to about 0.16 ns, and the write-1 window
+  at fs_cold only to about 1 ns
 - the row decoder, timing block, input latches and power switch are not drawn, so the column's own read
   rows are held open and every figure is on an extracted column only
 - no Liberty or timing model of the macro is made

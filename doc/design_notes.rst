@@ -71,6 +71,29 @@ A supply node was left unconnected in a long instance line
    vdd, which the signoff header defines, and the node then connected to nothing inside the level. The
    supplies are now the first ports of ``row_decoder`` and ``column``.
 
+The row decoder bench read the write VGND at its peak
+   The bench took the highest far VGND over the write pulse, which comes before all 16 written-0 cells
+   contend. On the same design the level at the end of a 2 ns pulse was 83.9 mV below VDDP at tt against
+   47.2 mV at the peak. The bench now reads the far VGND as its 1.1 ns VGEN pulse starts to fall.
+
+The VGND pull-down was wider than the read needs
+   The 40 um pull-down kept the far VGND of an all-zero read within 27 mV at ff_hot against a 50 mV limit,
+   and its 12/5 pre-driver charged its gate on every access. It is now 28 um behind a 10/4 pre-driver, a
+   fanout near 4: 35.5 mV at ff_hot in the row decoder bench, and 342.0 uW against 344.0 uW in the power
+   bench at tt (``signoff sim`` on the tree of b402b96, extracted column).
+
+A later WL in a write saved 11 uW and cost a nanosecond of read
+   With the WL select's series pull-up at 0.42/0.6 instead of 1.68/0.15, WL rose 0.36 to 0.97 ns after
+   VGND in a write, the write-0 cells' contention started later, and the row decoder's share at tt fell
+   from 75.7 to 64.3 uW (331.8 uW in all). But WL rose as late in a read, so read access at ss_hot went
+   from 5.89 to 6.91 ns and the column read margin over 50 samples from 2.60 to 1.81 ns at fs_cold and
+   from 3.05 to 2.20 ns at ss_hot. While WL is still low, a cell written 0 over a stored 0 has Q lifted to
+   1.38 to 1.71 V and QB down to 1.29 to 1.53 V, held only by MCUT being off under the low bitline; the
+   march never writes 0 over 0 and no mismatch run covers that state. It did not go in. Starting VGND
+   later instead failed at fs_cold, where the cell written 1 flips mostly before its neighbours contend:
+   0.16 ns later took the write-1 window of the bitcell bench's pulse deck from 0.89 to 0.45 ns, and
+   0.60 ns later to -0.03 ns.
+
 Sequencer
 ---------
 
@@ -175,6 +198,38 @@ The power bench counted the timing block twice
    With CE_L tied to VDDP, the timing block had two pins on VDDP and both probes took the same vector name,
    so the breakdown read 182 uW for it. Each supply is now probed once, at a block's last pin carrying it.
 
+The latches' own clock inverters and hold stages drew more than half of their power
+   A copy of the power deck with a 0 V source in each group's supply (tt, extracted column, tree of
+   b402b96) gave the 21 latches' local clock inverters 16.0 uW, their hold stages 12.0 uW and master,
+   slave and outputs 20.1 uW, and the sequencer's two periphery clock gates 8.5 uW. The NMOS limiter of
+   the hold stage charged its channel on every input edge. The sequencer now drives each gated clock
+   along its latches as a pair of lines (a dlclkp_1, then a clkinv_1 and a clkinv_2 for CLKP or CLKW and a
+   clkinv_2 for CLKP_B or CLKW_B), so no latch has clock inverters of its own; the hold delay is two
+   stages each passing one edge through an always-on 0.42/1.7 PMOS; the master and slave devices are
+   0.42 um; the state clock gate also closes in steady activity, and the reset synchroniser runs on the
+   state clock. The latches went from 46.4 to 22.2 uW and the sequencer from 15.4 to 17.2 uW.
+
+Hold stages with short limiters gave no hold margin
+   With both PMOS limiters at 0.5 um, input_hold was -0.13 ns at ff_hot and sf_cold, because most of the
+   earlier stage's delay had come from its NMOS channel's own capacitance. 2 um gave 0.16 ns and 1.7 um
+   gives 0.096 ns at ff_hot, now the worst case (the far data latch). hvt limiters of 1.4 um lost their
+   delay when hot (0.015 ns at ff_hot) and were refused.
+
+The first clock pair lagged its inverse line
+   CLKW straight from the clock gate, with one inverter for CLKW_B, let CKB lag CK by 185 ps at ff_hot and
+   275 ps at sf_cold, and input_hold went to -0.10 ns at ff_hot. The true line is now an inverter pair and
+   the inverse one inverter from the gate, so CKB leads by 25 to 116 ps. clkinv_1 line drivers saved
+   1.2 uW but let CK fall 133 ps before CKB rose at sf_cold, and were refused.
+
+Clock-tree repair stopped on the write enable
+   Once the enable logic changed, synthesis mapped the write enable to an and3_1, and the flow's hold
+   repair stopped with RSZ-3009, since it could not buffer WE, whose only load is a delay cell marked
+   dont_touch. The write enable is an explicit and2_0.
+
+A smaller complement inverter moved power into the row decoder
+   A 0.42/0.42 complement inverter saved 0.23 uW in the latches but raised the row decoder and switch
+   share by 2.5 uW through slower address edges into the predecoders. Refused.
+
 Power
 -----
 
@@ -224,6 +279,29 @@ Active power read 362.9 uW at tt with the periphery clocked on every edge
    block (below, Timing). Together they read 322.5 uW, but the new timing block failed the march at
    sf_cold and fs_cold, so only attempts 4 and 5 went in. The row stays open with the figure of the
    design that went in.
+
+Active power read 318.5 uW at tt with the clock pairs and the narrower VGND pull-down
+   Three more changes were built from the tree of b402b96 (344.0 uW), each measured with ``signoff sim``
+   of the power bench at tt on the extracted column; the last column is the clean-clone CI run of the
+   design that went in. The table gives the bench's block shares in uW.
+
+   =========================  =========  ============  ===========  ==============  ===========  =======
+   block                      before     clock pairs   pull-down    replica read    7 and 8      CI run
+                                         (8)           (9)          end (7)         and 9
+   =========================  =========  ============  ===========  ==============  ===========  =======
+   timing block               94.22      93.97         94.27        86.63           103.81       94.21
+   input latches              46.39      22.20         46.41        46.48           22.31        22.21
+   columns                    112.38     112.67        112.02       107.19          126.05       112.18
+   row decoder and switch     75.65      76.58         73.91        66.06           68.29        72.72
+   sequencer                  15.37      17.21         15.37        15.43           17.21        17.21
+   total                      344.01     322.63        341.97       321.78          337.68       318.53
+   =========================  =========  ============  ===========  ==============  ===========  =======
+
+   Attempt 7 is the replica read end (Timing), attempt 8 the clock pairs and hold stages of the input
+   latches, attempt 9 the row driver's VGND pull-down (Row decoder). Together, 7 and 8 and 9 read higher
+   than 8 alone because every write ran its access twice in that run (Timing), so only 8 and 9 went in.
+   The later WL of the row driver (Row decoder) read 331.8 uW alone and did not go in. The row stays open
+   with the figure of the design that went in.
 
 Write driver
 ------------
@@ -313,8 +391,32 @@ A read right after a write kept the old value at sf_cold and fs_cold
    bit errors). A run of that march with the timing block's nodes saved showed the read tap's delay
    changing from one read to the next: TR rose 2.25 ns after T2 in the read of row 8 and 1.98 ns after it
    in the read of row 9, so SAE closed 0.47 ns after the far '0' bitline crossed half VDD instead of
-   1.07 ns, and the latch kept the '1' of the read before. Both reads follow a write. The state that the
-   starved stages carry from one cycle to the next was not traced further.
+   1.07 ns, and the latch kept the '1' of the read before. Both reads follow a write. A copy of the march
+   deck at fs_cold with the tap's nodes saved traced it to the simulator's steps, not to a state carried
+   over. At the default tolerance the solver stepped 0.17 to 0.35 ns across T2's edge, the node between
+   the 14 um limiter and its switch rose to 2.38 to 2.57 V on a 1.62 V VDDP, neighbouring nodes rang from
+   step to step, and the tap's delay followed that overshoot: 1.90 to 2.68 ns over the accesses, against
+   2.55 to 2.58 ns with a 0.1 ns step ceiling, where rows 5 and 9 read back correctly.
+
+A replica read end passed the march and did not go in
+   Attempt 7 replaced the read tap with a replica bitline in the timing block: a precharge and keeper
+   like the column's, one replica cell (the bitcell's MA at 0.42/0.8 gated by SAE and MPD at 0.84/0.3 held
+   on) on a 5/2 um gate load, and a copy of the sense inverter with its header and limiter, whose output
+   sets a latch that ends WL directly and SAE five inverters later; the latch clears when T2 falls. A 3 um
+   load with six stages stopped the read-0 bitline at 0.54 V at tt, but the column read margin was -0.13
+   to 0.01 ns, and a 2 um load gave a read error at every corner, because the sense latch needs the
+   bitline well below its trip to settle in time while the keeper pulls it back. SAE first closed 0.25 ns
+   before the far WL fell, so WL now takes the latch's output directly. Since the replica never fires in
+   a write, the write's precharge starts after T6 alone. On that block, with main's latches (tree of
+   eb1b064), the march gave 0 bit errors at every corner and at 1.5 V with every order separation at
+   0.343 ns or more, the column read margin over 50 samples was 0.391 ns or more at fs_cold and 0.626 ns at
+   ss_hot, read access at ss_hot 6.155 ns, and the power bench 321.8 uW at tt with the read-0 bitline still
+   at 125 mV when WL fell. With the clock pairs below merged in, the power bench read 337.7 uW, because
+   every write ran its access twice: the busy latch cleared and set again 0.76 ns later with no start
+   pulse, as the solver stepped 0.19 ns across DONE_B's return and the latch's nodes jumped to mid-rail in
+   one step. With a 20 ps step ceiling the write ran once and VGND stayed up 1.87 ns against 1.39 ns at the
+   default step. The starved chain's timing is therefore not resolved at the benches' step by about
+   0.4 ns at tt, and the block keeps its long-channel chain.
 
 Benches
 -------
@@ -374,6 +476,15 @@ The truncation tolerance still moves the order figures by up to 0.16 ns
 
    The separations that set the precharge against WDEN and WL move by 0.11 to 0.12 ns, and the default
    is not converged on them. The benches keep the default, whose CPU is a third lower.
+
+The write-1 window at fs_cold is not resolved at the default tolerance
+   The first write of the march at fs_cold, run again with ``trtol=1``, gave a write-1 window of 0.211 ns
+   on the tree of b402b96 and 0.223 ns with the clock pairs in, where the default tolerance gave 1.24 ns
+   (clean-clone CI run of a6c1106) and 0.574 ns. At tt the two settings agree (1.563 against 1.559 ns with
+   ``trtol=1``). At the default step a word line and the written cell's QB overshoot the supply by 0.09 and
+   0.36 V on the step after WL rises. The row's 50 ps holds at ``trtol=1``, but the default overstates the
+   window at fs_cold by up to 1 ns, so its figure is listed with the order separations in
+   ``signoff/pending``.
 
 CI ran six simulations at once on two cores
    ``signoff run -j 6`` on a machine held to two cores started five marches and an access run together,

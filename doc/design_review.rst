@@ -226,20 +226,23 @@ Review of the drawn macro
      - A read's WL and SAE end after T3, which is stretched for the write-1 window at fs_cold, so every
        read-0 bitline swings rail to rail and the precharge draws 65 uW of 362.9 uW at tt.
      - serious
-     - Open. A timing block with a read tap of its own (an NMOS-limited stage and a PMOS-limited one)
-       was built and gave 322.5 uW with the clock gates and the sense header, but its march read a row of
-       zeros as ones right after a write at fs_cold (24 bit errors) and at sf_cold (16), so it did not go
-       in (``doc/design_notes.rst``, Timing). Even there the read-0 bitline was at 82 mV when WL fell at
-       tt, because the tap is set by ss_hot and fs_cold.
-     - power bench at tt (row active_power, figure read0_bl_at_wl_fall_mv in the timing block that did
-       not go in); column read rows with their samples
+     - Open. A read tap of its own (attempt 6) read zeros as ones right after a write at fs_cold and
+       sf_cold, because the solver stepped 0.17 to 0.35 ns across T2's edge and the tap's delay followed.
+       A replica bitline in the timing block (attempt 7) passed the march at every corner with the
+       column read margin held over 50 samples, but left the read-0 bitline at 125 mV when WL fell at tt,
+       and its starved chain's timing moved by about 0.4 ns with the step, so neither went in
+       (``doc/design_notes.rst``, Timing).
+     - power bench at tt (row active_power, figure read0_bl_at_wl_fall_mv in the blocks that did not go
+       in); column read rows with their samples
    * - P2
      - The VGND pulse is as long as fs_cold needs at every corner, so the write-0 cells' contention runs
        1.6 ns longer than needed at tt.
      - serious
      - Open for the timing block, as in P1: a PMOS-limited T3 of 6.3 um gave a far VGND-high time of
-       0.96 ns at ff_hot, 1.43 ns at tt and 2.12 to 2.63 ns at the slow corners, with write windows of
-       0.7 ns or more, and a replica write-1 cell was tried and taken out. The bitcell bench now takes its
+       0.96 ns at ff_hot, 1.43 ns at tt and 2.1 to 2.6 ns at the slow corners at the benches' step, and
+       1.87 ns at tt with a 20 ps step ceiling, and a replica write-1 cell was tried and taken out. A later
+       WL in a write, from the row driver, saved 11 uW but cost 1 ns of read access at ss_hot and left a
+       cell written 0 over a stored 0 held by MCUT alone while WL was low, so it did not go in. The bitcell bench now takes its
        write pulse from the macro's own timing block and row driver at each corner, and a project row
        holds every one of 50 samples at fs_cold to a write-1 margin of 100 mV.
      - bitcell bench (row write1_cell_fs_cold, 50 samples at fs_cold; rows write1_margin_mean and
@@ -249,15 +252,18 @@ Review of the drawn macro
        48.9 uW at tt.
      - serious
      - Open, as in P1. Current-starved stages with the limiter between the switch and the output brought
-       the chain to about 21 uW in a block bench at tt; a limiter at the rail does not delay.
+       the chain to about 21 uW in a block bench at tt; a limiter at the rail does not delay. At the
+       benches' step a write in the power bench ran its access twice with that chain, and with a 20 ps
+       step ceiling its VGND end came 0.43 ns later at tt, so the chain's timing is not resolved.
      - power bench at tt; march order rows at every corner
    * - P4
      - All 22 input latches clock on every edge, the 16 data latches on reads too.
      - moderate
      - CE and WE pass a kit delay cell each into the sequencer, whose clock gate for CLKP is enabled by
-       READY and CE and a second gate, CLKW for the 16 data latches, by READY, CE and WE. The CE latch is
-       gone and the hold delay is one starved stage. Active power went from 362.9 to 343.5 uW at tt
-       (input latches 62.8 to 46.4 uW, sequencer 8.1 to 15.4 uW).
+       READY and CE and a second gate, CLKW for the 16 data latches, by READY, CE and WE. Each gated clock
+       runs along its latches with its inverse, so no latch has clock inverters of its own, and the hold
+       delay is two PMOS-limited stages. The CE latch is gone. Over both steps the input latches went from
+       62.8 to 22.2 uW and the sequencer from 8.1 to 17.2 uW at tt.
      - power bench at tt (row active_power); hold bench at every corner (rows input_hold,
        input_capture, now over the clock gates and CLKW); sequencer testbench and flow
    * - P5
@@ -287,7 +293,8 @@ Review of the drawn macro
        of them.
      - serious
      - Open. The spread between trtol=3 and the default was measured again on the march at tt
-       (``doc/design_notes.rst``); the narrowest separation at fs_cold is still below it.
+       (``doc/design_notes.rst``); the narrowest separation at fs_cold is still below it. The write-1
+       window at fs_cold is 0.21 ns at trtol=1 against 1.24 ns at the default, so it is listed too.
      - march at tt at two settings; order rows at every corner (open in signoff/pending as
        order_resolution)
    * - G4

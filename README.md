@@ -18,7 +18,7 @@ columns. The other blocks are simulated from their schematics with estimated wir
   |    |     |    |  |                  |
  +---------------+ PWR_B  +---------------+     +---------------------------+
  | sequencer,    |------->| power switch  |     | input latches (21)        |
- | clock gates   |  ISO   | header, decap |     | hold stage, master-slave  |
+ | clock gates   |  ISO   | header, decap |     | hold stages, master-slave |
  | on VDD        |------->| ISO buffers   |     +---------------------------+
  +---------------+        +---------------+        ^ CLKP, CLKW  | A, D
         | CLKP (accesses), CLKW (writes)  | VDDP   |             |
@@ -38,8 +38,8 @@ columns. The other blocks are simulated from their schematics with estimated wir
 ## Results
 
 Figures at tt (1.8 V, 27 C) and at the worst of the five corners, from the `signoff run` of both
-configurations that `.ci/run` made on a clean clone of commit a6c1106, held to two cores with an empty
-HOME (Sat Dec 26 10:03 UTC to 11:40 UTC 2026, exit 0), read from its `spec/values.csv` files and run logs.
+configurations that `.ci/run` made on a clean clone of commit 4e75873 on eight cores with an empty
+HOME (Sat Dec 26 15:12 UTC to 15:51 UTC 2026, exit 0), read from its `spec/values.csv` files and run logs.
 The whole-macro benches and the column read simulate the drawn column as its capacitance extraction in
 every column (marked extracted); the other blocks, and the bitcell, row decoder and hold benches, are
 schematics with estimated wire loads. The model bench simulates the extracted column's read path beside
@@ -50,51 +50,51 @@ OpenROAD flow.
 |---|---|---|---|---|---|
 | bit errors, checkerboard over its inverse and back at 50 MHz | 0 | 0 | 0 | extracted | march |
 | bit errors at 1.5 V (stretch) | 0 |  | 0 | extracted | march |
-| read access, clock edge to Q | 3.94 ns | 5.89 ns at ss_hot | 8 ns | extracted | access |
+| read access, clock edge to Q | 3.97 ns | 5.88 ns at ss_hot | 8 ns | extracted | access |
 | errors, far '1' after 15 zeros, all-zero row, opposite data | 0 | 0 | 0 | extracted | access |
 | errors after an idle edge with WE, another address and inverse data | 0 | 0 | 0 | extracted | access |
-| far-cell VGND rise, all-zero row read | 20.0 mV | 25.7 mV at ff_hot | 50 mV | extracted | access |
+| far-cell VGND rise, all-zero row read | 26.3 mV | 34.1 mV at ff_hot | 50 mV | extracted | access |
 | read SNM at tt, 1.62 V, -40 C, 100 samples: mean, sigma, mean - 4 sigma | 447.7, 8.1, 415.3 mV |  | 80 mV | schematic | bitcell |
-| write-1 margin under the macro's write pulse, same samples: mean, sigma, mean - 4 sigma | 878.0, 14.6, 819.5 mV |  | 100 mV | schematic | bitcell |
+| write-1 margin under the macro's write pulse, same samples: mean, sigma, mean - 4 sigma | 878.2, 14.6, 819.7 mV |  | 100 mV | schematic | bitcell |
 | write-1 margin at fs_cold, 50 samples: lowest |  | 778.5 mV at fs_cold | 100 mV each | schematic | bitcell |
 | write 0 over 1 with the macro's edge order and pulse | writes | writes at every corner | writes | schematic | bitcell |
 | wake, edges from SLEEP sampled 0 to the first captured read | 3 | 3 | 4 | extracted | wake |
 | cells holding a wrong value after wakes from collapsed VDDP and after a sleep entered on a write | 0 | 0 | 0 | extracted | wake |
 | cells in the other 15 rows, and a read, wrong after a reset in a write | 0 | 0 | 0 | extracted | wake |
-| far VGND falls before far WL in that reset | 0.32 ns | 0.25 ns at ff_hot | 0.05 ns | extracted | wake |
-| first periphery clock edge after the clamps' ISO falls, at the wake | 18.87 ns | 18.37 ns at ss_hot | 0.05 ns | extracted | wake |
-| READY's rise less the clamps' ISO fall at that wake (stretch) | -0.72 ns | -1.12 ns at ss_hot |  | extracted | wake |
-| sleep current, settled, CLK running at 50 MHz | 2.06 uA | 5.38 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
-| sleep current, CLK stopped for 200 us (stretch) | 0.0078 uA | 2.64 uA at ff_hot |  | extracted | sleep |
-| VDDP in power-down, settled | 0.16 V | 0.55 V at ss_hot |  | extracted | sleep |
-| power, alternating write and read of the checkerboard at 50 MHz | 344.0 uW |  | 300 uW | extracted | power |
-| highest write-0 bitline while VGND is high | 33.9 mV | 39.8 mV at ff_hot | 100 mV | extracted | march |
-| far written-0 cell's QB at 90% before its WL falls | 3.38 ns | 2.99 ns at ff_hot | 0.05 ns | extracted | march |
-| far written-1 cell's QB at 10% before its VGND falls | 1.57 ns | 1.24 ns at fs_cold | 0.05 ns | extracted | march |
-| narrowest order separation (precharge after WDEN, far column) | 0.254 ns | 0.124 ns at fs_cold | 0.05 ns | extracted | march |
-| self-timed cycle end, edge to bitline back at 90% | 7.37 ns | 10.91 ns at ss_hot | 12 ns | extracted | march |
-| column read margin, far '0' under 15 '1' cells, 50 samples |  | 2.60 ns at fs_cold | 0.05 ns | extracted | column_read |
-| VGND drop of a row written all 0 | 47.2 mV | 109.9 mV at sf_cold | 150 mV | schematic | row_decoder |
-| input delay less clock insertion delay, latches and clock gates, both edges | 0.14 ns | 0.11 ns at ff_hot | above 0 | schematic | hold |
+| far VGND falls before far WL in that reset | 0.31 ns | 0.21 ns at ff_hot | 0.05 ns | extracted | wake |
+| first periphery clock edge after the clamps' ISO falls, at the wake | 18.99 ns | 18.53 ns at ss_hot | 0.05 ns | extracted | wake |
+| READY's rise less the clamps' ISO fall at that wake (stretch) | -0.74 ns | -1.04 ns at ss_hot |  | extracted | wake |
+| sleep current, settled, CLK running at 50 MHz | 1.15 uA | 4.08 uA at ff_hot | 30 uA (10 uA stretch) | extracted | sleep |
+| sleep current, CLK stopped for 200 us (stretch) | 0.0078 uA | 2.62 uA at ff_hot |  | extracted | sleep |
+| VDDP in power-down, settled | 0.17 V | 0.59 V at ss_hot |  | extracted | sleep |
+| power, alternating write and read of the checkerboard at 50 MHz | 318.5 uW |  | 300 uW | extracted | power |
+| highest write-0 bitline while VGND is high | 32.5 mV | 39.6 mV at ff_hot | 100 mV | extracted | march |
+| far written-0 cell's QB at 90% before its WL falls | 3.35 ns | 2.97 ns at ff_hot | 0.05 ns | extracted | march |
+| far written-1 cell's QB at 10% before its VGND falls | 1.45 ns | 0.75 ns at fs_cold | 0.05 ns | extracted | march |
+| narrowest order separation (precharge after WDEN, far column) | 0.267 ns | 0.154 ns at ff_hot | 0.05 ns | extracted | march |
+| self-timed cycle end, edge to bitline back at 90% | 7.50 ns | 11.07 ns at ss_hot | 12 ns | extracted | march |
+| column read margin, far '0' under 15 '1' cells, 50 samples |  | 2.59 ns at fs_cold | 0.05 ns | extracted | column_read |
+| VGND drop of a row written all 0, at the end of the write pulse | 83.7 mV | 131.0 mV at sf_cold | 150 mV | schematic | row_decoder |
+| input delay less clock insertion delay, latches and clock gates, both edges | 0.13 ns | 0.10 ns at ff_hot | above 0 | schematic | hold |
 | sequencer testbench failures and unknown outputs after reset | 0 and 0 |  | 0 | RTL | sequencer_sim |
-| model read access against the simulated column | 2.92% | 3.92% at sf_cold | 15% | model and extracted | model |
-| sequencer routed: violations, worst setup and hold slack, slow and fast corners, 5% derate | 0, 12.763 ns, 0.141 ns |  | 0, 0 ns, 0 ns | routed | sequencer_flow |
+| model read access against the simulated column | 3.10% | 4.00% at sf_cold | 15% | model and extracted | model |
+| sequencer routed: violations, worst setup and hold slack, slow and fast corners, 5% derate | 0, 12.922 ns, 0.123 ns |  | 0, 0 ns, 0 ns | routed | sequencer_flow |
 | 256 kit dfxtp_1 flops holding data, CLK at 50 MHz | 175.2 uA | 222.1 uA at ff_hot |  | schematic | flops |
 | the same flops, CLK stopped | 0.0022 uA | 0.60 uA at ff_hot |  | schematic | flops |
 
-The power bench gives each block's share at tt: columns 112.4 uW, timing block
-94.2 uW, row decoder and power switch together 75.6 uW, input latches
-46.4 uW, sequencer with its two clock gates 15.4 uW. The active power row stays open
+The power bench gives each block's share at tt: columns 112.2 uW, timing block
+94.2 uW, row decoder and power switch together 72.7 uW, input latches
+22.2 uW, sequencer with its clock gates and clock line drivers 17.2 uW. The active power row stays open
 (`signoff/pending`); its attempts are in `doc/design_notes.rst`. Over the supply range the power bench gave
 290.1 uW at 1.62 V to 446.5 uW at 1.98 V (`doc/power_sweep.csv`, from `make power-sweep` run outside CI
 on the tree of commit 021e5d9, before the clock gates and the sense header went in), and it was not run
-again. The CI run's ngspice analysis took 178.24 CPU-minutes by the table that `.ci/run` printed, against a
+again. The CI run's ngspice analysis took 168.48 CPU-minutes by the table that `.ci/run` printed, against a
 budget of 150 (see `signoff/pending`).
 
-In power-down with CLK running, the macro draws 1.8 to 5.4 uA, well under the 150 to 222 uA of the 256
-kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0034 to 2.6363 uA,
+In power-down with CLK running, the macro draws 0.90 to 4.08 uA, well under the 150 to 222 uA of the 256
+kit flops that it replaces clocked at 50 MHz. With the clock stopped the macro draws 0.0033 to 2.6172 uA,
 while those flops leak only 0.0006 to 0.5992 uA in the kit's netlists, which carry no junction areas. The
-macro's figure with CLK stopped was still moving by up to 3.4% over the last 20 us of its 200 us pause.
+macro's figure with CLK stopped was still moving by up to 2.5% over the last 20 us of its 200 us pause.
 
 The model's access time over the whole supply and temperature range at tt is in `doc/model_sweep.csv`
 and `doc/model_access.png`. Both come from the model bench run at five supplies and five temperatures,
@@ -140,8 +140,9 @@ Magic's full rules with no error, and its LVS matches (`signoff run signoff/colu
 An access is accepted when CE and READY are both 1 at the edge. CE and WE each pass a kit delay cell
 into the sequencer's clock gates: CLKP runs on an access only and clocks WE, the address and the timing
 block, and CLKW runs on a write only and clocks the 16 data latches, so an idle edge clocks nothing in
-the periphery. Every input latch has a current-starved hold stage ahead of it, so data
-launched by a flop on the same CLK is captured in its own cycle.
+the periphery. Each gated clock runs along its latches beside its inverse (CLKP_B, CLKW_B), and every
+input latch has two PMOS-limited hold stages ahead of it, so data launched by a flop on the same CLK is
+captured in its own cycle.
 
 ## Set-up and use
 

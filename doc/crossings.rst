@@ -128,12 +128,33 @@ march.write1_qb_margin_ns           >= 0.05  2.8628    1.8082
 
 The cycle ends 11.09 ns after the edge at ss_cold, the longest of any run, against 12 ns.
 
+The same command ran again on the tree of commit bf35b8d, with the input latches' clock line pairs and
+the 28 um VGND pull-down in, from Sat Dec 26 15:53 UTC to 16:09 UTC 2026. The march read 2 bits wrong at
+ff_hot_low_supply: the read of row 5 at edge 30 returned 0x5550 against 0x5555, so Q0 and Q2 read 0 where
+the cells hold 1. A copy of that deck stopped at 625 ns, with the far column's nodes and Q0 to Q4 saved,
+read Q0 and Q2 as 1 by 613.5 ns and held them there; the cause is not traced, and the miss is listed in
+``signoff/pending``. Every other row is met.
+
+==================================  =======  ========  =================
+figure                              limit    ss_cold   ff_hot_low_supply
+==================================  =======  ========  =================
+march.bit_errors                    <= 0     0         2 (miss)
+march.bl0_peak_mv                   <= 100   35.20     31.88
+march.wden_after_pch_ns             >= 0.05  0.5335    0.3137
+march.pch_after_wden_ns             >= 0.05  0.2298    0.2572
+march.wl_after_vgnd_ns              >= 0.05  3.0071    2.5856
+march.wl_after_bl_ns                >= 0.05  0.5934    0.4795
+march.pch_after_sae_ns              >= 0.05  0.8669    0.7950
+march.pch_after_wl_ns               >= 0.05  0.7784    0.6846
+march.cycle_end_ns                  <= 12    10.970    8.4882
+march.write0_qb_margin_ns           >= 0.05  5.4088    4.1179
+march.write1_qb_margin_ns           >= 0.05  2.5583    1.8937
+==================================  =======  ========  =================
+
 Not run
 -------
 
 The access, wake and power benches were not run at the crossings, nor any mismatch sample. The rows of
 the first table predate the clock gates and the sense header and were not run again, and their write VGND
-drop was still read at the pulse's peak, which the row decoder bench now reads at its end. The march at
-the crossings predates the input latches' clock line pairs and the 28 um VGND pull-down, and was not run
-again either. No crossing puts
+drop was still read at the pulse's peak, which the row decoder bench now reads at its end. No crossing puts
 sf or fs at 125 C, or ss or ff at -40 C and 1.98 V.

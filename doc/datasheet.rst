@@ -104,7 +104,7 @@ bitline back at 90%                                   7.37 ns
 
 The order separations in the march (WDEN after PCH_B, PCH_B after WDEN, VGND before WL, bitline before
 WL, sense before precharge, WL before precharge) are held to at least 0.05 ns at every corner, and the
-narrowest is 0.154 ns (precharge after WDEN) at ff_hot. At tt they move by up to 0.16 ns between the default
+narrowest is 0.154 ns (precharge after WDEN) at ff_hot. At tt they move by up to 0.20 ns between the default
 truncation tolerance and ``trtol=3`` (``doc/design_notes.rst``), so the narrowest are only partly
 resolved by the simulation.
 
@@ -250,8 +250,9 @@ Not characterised yet
 ---------------------
 
 - active power misses its 300 uW limit at 318.5 uW after nine recorded attempts
+- the march at ff, 125 C, 1.62 V, a crossing run outside CI, read 2 bits wrong (``doc/crossings.rst``)
 - the CI run's ngspice CPU is 168.48 minutes against a budget of 150
-- the order separations are resolved by the simulation only to about 0.16 ns, and the write-1 window
+- the order separations are resolved by the simulation only to about 0.2 ns, and the write-1 window
   at fs_cold only to about 1 ns
 - the row decoder, timing block, input latches and power switch are not drawn, so the column's own read
   rows are held open and every figure is on an extracted column only

@@ -477,6 +477,29 @@ The truncation tolerance still moves the order figures by up to 0.16 ns
    The separations that set the precharge against WDEN and WL move by 0.11 to 0.12 ns, and the default
    is not converged on them. The benches keep the default, whose CPU is a third lower.
 
+The truncation tolerance moves the order figures by up to 0.20 ns on 4e75873
+   The march at tt with ``trtol=3`` on the tree of commit 4e75873 (1,481 s of analysis), against the
+   default in the clean-clone CI run of that commit (1,054 s):
+
+   ===============================  ==========  ===========  ========
+   figure                           trtol=3     default (7)  spread
+   ===============================  ==========  ===========  ========
+   bit errors                       0           0
+   WDEN after PCH_B rise            0.267 ns    0.355 ns     0.088 ns
+   PCH_B after WDEN fall            0.149 ns    0.267 ns     0.119 ns
+   WL after VGND fall               2.060 ns    2.259 ns     0.199 ns
+   WL after bitline low             0.448 ns    0.422 ns     0.026 ns
+   precharge after SAE              0.743 ns    0.738 ns     0.004 ns
+   precharge after WL               0.518 ns    0.559 ns     0.041 ns
+   write-1 window                   1.559 ns    1.450 ns     0.109 ns
+   write-0 window                   3.349 ns    3.352 ns     0.003 ns
+   cycle end                        7.30 ns     7.50 ns      0.20 ns
+   write-0 bitline                  32.5 mV     32.5 mV
+   ===============================  ==========  ===========  ========
+
+   The narrowest separation of that CI run, PCH_B falling 0.154 ns after WDEN at ff_hot, is 0.104 ns
+   above its 50 ps limit, less than its own spread of 0.119 ns at tt, so it is still not resolved.
+
 The write-1 window at fs_cold is not resolved at the default tolerance
    The first write of the march at fs_cold, run again with ``trtol=1``, gave a write-1 window of 0.211 ns
    on the tree of b402b96 and 0.223 ns with the clock pairs in, where the default tolerance gave 1.24 ns

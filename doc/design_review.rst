@@ -286,7 +286,9 @@ Review of the drawn macro
      - The march, the only bench that judges the write windows, never ran at a crossing.
      - serious
      - The march is a bench of ``crossings/crossings.toml`` at ss_cold and ff_hot_low_supply, with its
-       rows; the run is recorded in ``doc/crossings.rst``.
+       rows; the runs are recorded in ``doc/crossings.rst``. Every row was met on the tree of a6c1106; on
+       the tree of bf35b8d the march read 2 bits wrong at ff_hot_low_supply, a miss not traced yet and
+       listed in ``signoff/pending``.
      - ``signoff sim crossings/crossings.toml march --corner ss_cold,ff_hot_low_supply``
    * - G3
      - The order separations move by up to 0.25 ns with the truncation tolerance, more than the narrowest

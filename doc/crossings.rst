@@ -131,9 +131,10 @@ The cycle ends 11.09 ns after the edge at ss_cold, the longest of any run, again
 The same command ran again on the tree of commit bf35b8d, with the input latches' clock line pairs and
 the 28 um VGND pull-down in, from Sat Dec 26 15:53 UTC to 16:09 UTC 2026. The march read 2 bits wrong at
 ff_hot_low_supply: the read of row 5 at edge 30 returned 0x5550 against 0x5555, so Q0 and Q2 read 0 where
-the cells hold 1. A copy of that deck stopped at 625 ns, with the far column's nodes and Q0 to Q4 saved,
-read Q0 and Q2 as 1 by 613.5 ns and held them there; the cause is not traced, and the miss is listed in
-``signoff/pending``. Every other row is met.
+the cells hold 1. Copies of that deck stopped at 625 ns and at 640 ns, one with its own saved vectors and
+one with other ones, read Q0 and Q2 as 1 from 613.5 ns on, and their solver steps differed from the full
+run's from the first step. The cause is not traced, and the miss is listed in ``signoff/pending``. Every
+other row is met.
 
 ==================================  =======  ========  =================
 figure                              limit    ss_cold   ff_hot_low_supply

@@ -48,6 +48,9 @@ pass a kit delay cell into the sequencer's clock gates, so CLKP runs on an acces
 clocks the 16 data latches, on a write only. Each runs along its latches beside its inverse (CLKP_B,
 CLKW_B). Every input latch has two PMOS-limited hold stages ahead of it, so data launched by a flop on
 the same CLK is captured in its own cycle.
+The set-up time of the inputs is not characterised: every bench changes them 0.35 ns after the previous
+edge or through a kit flop on the same CLK, and in a run outside CI inputs that changed shortly before the
+edge were lost at ss_hot and sf_cold.
 
 Operating ranges
 ----------------
